@@ -1,0 +1,162 @@
+# Fit the converter at this corner, convert a DC input and read it back through the estimator.
+
+set mode [lindex $argv 0]
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+switch -- $mode {
+    dc { set udc $env(SIGNOFF_UDC) }
+    halfscale { set udc 0.5 }
+    default { puts stderr "usage: estimate.tcl dc|halfscale"; exit 2 }
+}
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set period 250e-9
+set first_edge 100e-9
+set records 600
+
+# NGSPICE RUNS
+proc simulate {name body} {
+    global dir env root
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle "Tekra $name"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    puts $handle ".include $root/circuits/int1.spice"
+    puts $handle [string map [list @DIR@ $dir @ROOT@ $root] $body]
+    puts $handle ".end"
+    close $handle
+    set start [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]} {
+        puts stderr "ngspice failed on $name: $message"
+        exit 1
+    }
+    set handle [open [file join $dir $name.log]]
+    set log [read $handle]
+    close $handle
+    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M} {(?n)error:} {Timestep too small} {aborted} {(?n)^.*failed!}} {
+        if {[regexp $pattern $log found]} {
+            puts stderr "ngspice on $name: $found (see $dir/$name.log)"
+            exit 1
+        }
+    }
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+proc numpy {args} {
+    global python
+    if {[catch {exec $python -m tekra {*}$args 2>@stderr} result]} {
+        puts stderr "tekra $args: $result"
+        exit 1
+    }
+    return $result
+}
+
+# TRIM
+# Open loop the DC gain from the input to x2 is about 500, so the input is trimmed until x2
+# sits near zero before the AC runs linearise the blocks.
+set sweep {
+.include @ROOT@/benches/fitcore.spi
+.control
+set wr_singlescale
+dc vtrim @FROM@ @TO@ @STEP@
+let x2 = v(x2p) - v(x2n)
+wrdata @DIR@/@NAME@.txt x2
+.endc
+}
+simulate trim_coarse [string map {@FROM@ -30m @TO@ 30m @STEP@ 0.5m @NAME@ trim_coarse} $sweep]
+set trim [numpy trim [file join $dir trim_coarse.txt]]
+simulate trim_fine [string map [list @FROM@ [expr {$trim - 1e-3}] @TO@ [expr {$trim + 1e-3}] @STEP@ 10u @NAME@ trim_fine] $sweep]
+set trim [numpy trim [file join $dir trim_fine.txt]]
+
+# AC RUNS
+set ac {
+.param u_trim=@TRIM@ @DRIVE@=1
+.control
+set wr_singlescale
+op
+let x1 = v(x1p) - v(x1n)
+let x2 = v(x2p) - v(x2n)
+let vg = (v(xint1.vgp) + v(xint1.vgn)) / 2
+echo "operating_point x1 = $&x1 x2 = $&x2 ota_input_cm = $&vg"
+ac dec 10 1k 200k
+let x1 = v(x1p) - v(x1n)
+let x2 = v(x2p) - v(x2n)
+wrdata @DIR@/ac_@NAME@.txt x1 x2
+.endc
+}
+foreach {name drive} {input ac_in dac1 ac_dac dac2 ac_x2} {
+    simulate ac_$name [string map [list @TRIM@ $trim @DRIVE@ $drive @NAME@ $name] $ac]
+}
+set handle [open [file join $dir ac_input.log]]
+regexp {operating_point x1 = (\S+) x2 = (\S+) ota_input_cm = (\S+)} [read $handle] -> x1 x2 ota_cm
+close $handle
+puts "fit_trim_mv = [expr {$trim * 1e3}]"
+puts "fit_x1_mv = [expr {$x1 * 1e3}]"
+puts "fit_x2_mv = [expr {$x2 * 1e3}]"
+puts "fit_ota_input_cm_v = $ota_cm"
+
+# DAC LEVELS
+# Block runs at this corner: the dacr drivers into their Rdac loads, and the daci sink fed by
+# the bias block with x2 held at vcm1. Each level is half the change between the two decisions.
+simulate levels {
+.param decision=1
+vsup vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+vs s 0 {decision*vdd}
+vsb sb 0 {(1-decision)*vdd}
+vlow low 0 0
+xdacr vdd 0 vcm s sb low vdd dp dn dacr
+rlp dp vcm 630k
+rln dn vcm 630k
+vrefsup vdd_ref 0 {vdd}
+iref0 ref_gate 0 5u
+xmref1 ref_gate ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmref2 iref ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbias vdd 0 iref vdd vcmb vcm1 ib_ota ib_gm ib_sf ib_dac bias
+xdi vdd 0 s sb low x2p x2n ib_dac daci
+vxp x2p 0 {0.625*vdd}
+vxn x2n 0 {0.625*vdd}
+.control
+op
+let swing_plus = v(dp) - v(dn)
+let sink_plus = i(vxp) - i(vxn)
+alterparam decision=0
+reset
+op
+let swing_minus = v(dp) - v(dn)
+let sink_minus = i(vxp) - i(vxn)
+let dac1_level = (swing_plus - swing_minus) / 4
+let dac2_level = (sink_plus - sink_minus) / 4
+echo "levels dac1 = $&dac1_level dac2 = $&dac2_level"
+.endc
+}
+set handle [open [file join $dir levels.log]]
+if {![regexp {levels dac1 = (\S+) dac2 = (\S+)} [read $handle] -> dac1 dac2]} {
+    puts stderr "the level run printed no levels"
+    exit 1
+}
+close $handle
+puts "dac1_level_v = $dac1"
+puts "dac2_level_ua = [expr {$dac2 * 1e6}]"
+
+set system [file join $dir system.json]
+puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 \
+    [file join $dir ac_input.txt] [file join $dir ac_dac1.txt] [file join $dir ac_dac2.txt]]
+
+# CONVERSION
+set stop [expr {6e-6 + ($records + 4) * $period}]
+set seconds [simulate convert [string map [list @UDC@ $udc @STOP@ $stop @PDK@ $env(PDK_ROOT)] {
+.include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param udc=@UDC@
+.include @ROOT@/benches/fixture.spi
+.include @ROOT@/build/sequencer/sequencer_cosim.spice
+.control
+set wr_singlescale
+save s1 s2 ready
+tran 1n @STOP@
+wrdata @DIR@/convert.txt v(s1) v(s2) v(ready)
+.endc
+}]]
+puts "convert_seconds = $seconds"
+puts [numpy estimate --system $system --record [file join $dir convert.txt] --udc=$udc --vdd $env(SIGNOFF_VDD) \
+    --period $period --first-edge $first_edge --periods $records]

@@ -1,0 +1,1 @@
+"""Fit, estimator and SNDR measurement for the Tekra control-bounded converter."""

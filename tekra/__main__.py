@@ -1,0 +1,92 @@
+"""Command line for the benches: trim, fit and estimate."""
+
+import argparse
+import json
+import sys
+
+import numpy as np
+
+from tekra import estimator, fit, records
+
+FULL_SCALE = 0.3
+WIENER_CORNER = 60e3
+HALF_LENGTH = 128
+
+
+def trim(args):
+    data = records.table(args.sweep, 2)
+    drive, x2 = data[:, 0], data[:, 1]
+    sign = np.sign(x2)
+    crossings = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if crossings.size != 1:
+        raise ValueError(f"{args.sweep}: x2 crosses zero {crossings.size} times in the sweep")
+    index = crossings[0]
+    share = x2[index] / (x2[index] - x2[index + 1])
+    print(f"{drive[index] + share * (drive[index + 1] - drive[index]):.9e}")
+
+
+def fit_command(args):
+    responses, freq = {}, None
+    for name, path in zip(fit.EXCITATIONS, args.ac):
+        found, states = records.ac_states(path)
+        if freq is not None and not np.allclose(found, freq):
+            raise ValueError(f"{path}: frequencies differ from the first AC run")
+        freq, responses[name] = found, states
+    A, columns = fit.fit(freq, responses)
+    misfit = fit.residual(freq, responses, A, columns)
+    A, B, Gamma = fit.system(A, columns, args.dac1_level, args.dac2_level)
+    with open(args.out, "w") as handle:
+        json.dump({"A": A.tolist(), "B": B.tolist(), "Gamma": Gamma.tolist()}, handle, indent=1)
+    beta1, beta2 = B[0, 0], A[1, 0]
+    print(f"fit_misfit_pct = {100 * misfit:.4g}")
+    print(f"fit_beta1_t = {beta1 * 250e-9:.5g}")
+    print(f"fit_beta2_t = {beta2 * 250e-9:.5g}")
+    print(f"fit_kappa1_v = {Gamma[0, 0] / beta1:.5g}")
+    print(f"fit_kappa2_v = {Gamma[1, 1] / beta2:.5g}")
+    print(f"fit_alpha = {A[0, 1] / beta1:.5g}")
+
+
+def estimate_command(args):
+    with open(args.system) as handle:
+        system = json.load(handle)
+    A, B, Gamma = (np.array(system[key], dtype=float) for key in ("A", "B", "Gamma"))
+    controls = records.controls(args.record, args.vdd, args.period, args.first_edge, args.periods)
+    h = estimator.taps(A, B, Gamma, args.period, WIENER_CORNER, HALF_LENGTH)
+    reading = estimator.estimate(h, controls).mean()
+    u = args.udc * FULL_SCALE
+    print(f"estimate_v = {reading:.6g}")
+    print(f"error_pct_fs = {100 * abs(reading - u) / FULL_SCALE:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tekra")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("trim", help="input at which x2 crosses zero in a DC sweep")
+    one.add_argument("sweep")
+    one.set_defaults(run=trim)
+    one = commands.add_parser("fit", help="A, B and Gamma from three AC runs")
+    one.add_argument("ac", nargs=3, help="AC runs for the input, dac1 and dac2 excitations")
+    one.add_argument("--dac1-level", type=float, required=True, help="half the differential driver swing, V")
+    one.add_argument("--dac2-level", type=float, required=True, help="minus half the steered current, A")
+    one.add_argument("--out", required=True)
+    one.set_defaults(run=fit_command)
+    one = commands.add_parser("estimate", help="DC reading of a converter run")
+    one.add_argument("--system", required=True)
+    one.add_argument("--record", required=True)
+    one.add_argument("--udc", type=float, required=True, help="input as a share of full scale")
+    one.add_argument("--vdd", type=float, required=True)
+    one.add_argument("--period", type=float, default=250e-9)
+    one.add_argument("--first-edge", type=float, default=100e-9)
+    one.add_argument("--periods", type=int, default=600)
+    one.set_defaults(run=estimate_command)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (ValueError, KeyError, OSError) as error:
+        print(f"tekra: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

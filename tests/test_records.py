@@ -1,0 +1,100 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tekra import records
+from tekra.__main__ import main
+from tests.leapfrog import matrices
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+PERIOD = 250e-9
+EDGE = 100e-9
+
+
+def write_run(path, pattern, ready_at=1.0e-6, end_periods=None, delay=3e-9):
+    """A wrdata-style run: s1, s2 switch delay after each clock edge, ready rises at ready_at."""
+    count = end_periods or len(pattern) + 8
+    edges = EDGE + np.arange(count) * PERIOD
+    times = np.sort(np.concatenate([np.linspace(0, edges[-1] + PERIOD, 20 * count), edges + delay, edges + delay + 1e-10]))
+    first = int(np.ceil((ready_at - EDGE) / PERIOD))
+    columns = []
+    for column in range(2):
+        level = np.zeros_like(times)
+        for index, decision in enumerate(pattern):
+            start = edges[first + index] + delay
+            level[times >= start] = VDD if decision[column] > 0 else 0.0
+        columns.append(level)
+    ready = np.where(times >= ready_at, VDD, 0.0)
+    np.savetxt(path, np.column_stack([times, *columns, ready]))
+
+
+def test_controls_follow_the_edges(tmp_path):
+    pattern = np.array([[1, -1], [-1, -1], [1, 1], [-1, 1], [1, -1]] * 4)
+    write_run(tmp_path / "run.txt", pattern)
+    found = records.controls(tmp_path / "run.txt", VDD, PERIOD, EDGE, len(pattern))
+    assert np.array_equal(found, pattern)
+
+
+def test_late_ready_moves_the_first_sample(tmp_path):
+    pattern = np.array([[1, 1], [-1, -1]] * 6)
+    write_run(tmp_path / "run.txt", pattern, ready_at=1.3e-6)
+    found = records.controls(tmp_path / "run.txt", VDD, PERIOD, EDGE, len(pattern))
+    assert np.array_equal(found, pattern)
+
+
+def test_run_without_ready_fails(tmp_path):
+    data = np.column_stack([np.linspace(0, 1e-5, 50), np.zeros(50), np.zeros(50), np.zeros(50)])
+    np.savetxt(tmp_path / "run.txt", data)
+    with pytest.raises(ValueError, match="ready"):
+        records.controls(tmp_path / "run.txt", VDD, PERIOD, EDGE, 4)
+
+
+def test_short_run_fails(tmp_path):
+    write_run(tmp_path / "run.txt", np.ones((10, 2)), end_periods=14)
+    with pytest.raises(ValueError, match="ends"):
+        records.controls(tmp_path / "run.txt", VDD, PERIOD, EDGE, 40)
+
+
+def test_garbled_ac_fails():
+    with pytest.raises(ValueError):
+        records.ac_states(CASES / "ac_garbled.txt")
+    with pytest.raises(ValueError):
+        records.ac_states(CASES / "missing.txt")
+
+
+def test_trim_finds_the_crossing(tmp_path, capsys):
+    drive = np.linspace(-0.03, 0.03, 121)
+    np.savetxt(tmp_path / "sweep.txt", np.column_stack([drive, 500 * (drive - 0.0042)]))
+    assert main(["trim", str(tmp_path / "sweep.txt")]) == 0
+    assert float(capsys.readouterr().out) == pytest.approx(0.0042, abs=1e-7)
+
+
+def test_trim_without_crossing_fails(tmp_path):
+    drive = np.linspace(-0.03, 0.03, 121)
+    np.savetxt(tmp_path / "sweep.txt", np.column_stack([drive, 0.7 + 0 * drive]))
+    assert main(["trim", str(tmp_path / "sweep.txt")]) == 1
+
+
+def test_fit_command_scales_the_controls(tmp_path, capsys):
+    # AC data from an RC model of the plan: Rin 210 kOhm, Rdac 630 kOhm, C1 3.4 pF, C2 1 pF.
+    A, _, _ = matrices()
+    c1, c2, rin, rdac = 3.4e-12, 1e-12, 210e3, 630e3
+    columns = {"input": np.array([1 / (rin * c1), 0.0]), "dac1": np.array([-2 / (rdac * c1), 0.0]),
+               "dac2": np.array([0.0, 1 / c2])}
+    freq = np.logspace(3, 5.3, 24)
+    paths = []
+    for name, column in columns.items():
+        states = np.array([np.linalg.solve(2j * np.pi * f * np.eye(2) - A, column) for f in freq])
+        path = tmp_path / f"ac_{name}.txt"
+        np.savetxt(path, np.column_stack([freq, states[:, 0].real, states[:, 0].imag, states[:, 1].real, states[:, 1].imag]))
+        paths.append(str(path))
+    idac = 1.12e-6
+    assert main(["fit", *paths, "--dac1-level=0.6", f"--dac2-level={-idac / 2}", "--out", str(tmp_path / "s.json")]) == 0
+    system = json.loads((tmp_path / "s.json").read_text())
+    Gamma, B = np.array(system["Gamma"]), np.array(system["B"])
+    assert Gamma[0, 0] / B[0, 0] == pytest.approx(-1.2 * rin / rdac, rel=1e-6)
+    assert Gamma[1, 1] == pytest.approx(-idac / 2 / c2, rel=1e-6)
+    assert "fit_kappa1_v = -0.4" in capsys.readouterr().out
