@@ -36,9 +36,16 @@ def test_gain_is_flat_in_band(corner):
     h = estimator.taps(A, B, Gamma, PERIOD, CORNER, HALF)
     gains = [estimator.signal_gain(A, B, Gamma, h, PERIOD, f) for f in (0.0, 3e3, 12e3, 20e3)]
     assert gains[0] == pytest.approx(1.0, abs=1e-9)
-    assert gains[1] == pytest.approx(1.0, abs=0.005)
-    assert gains[2] == pytest.approx(1.0, abs=0.02)
-    assert gains[3] == pytest.approx(1.0, abs=0.03)
+    assert gains[1] == pytest.approx(1.0, abs=0.001)
+    assert gains[2] == pytest.approx(1.0, abs=0.005)
+    assert gains[3] == pytest.approx(1.0, abs=0.01)
+
+
+def test_band_corner_would_bend_the_band():
+    # Normalised at DC, a 20 kHz Wiener corner reads 20 kHz more than 30 % low at the fast corner.
+    A, B, Gamma = fast_corner()
+    h = estimator.taps(A, B, Gamma, PERIOD, 20e3, HALF)
+    assert estimator.signal_gain(A, B, Gamma, h, PERIOD, 20e3) < 0.7
 
 
 def test_sign_of_the_reading():

@@ -1,0 +1,37 @@
+.subckt bias vdd vss iref en vcm vcm1 ib_ota ib_gm ib_sf ib_dac
+
+* ENABLE
+XMei enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic inverter, long to cut its off-leakage in power-down
+XMeip enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic inverter, long to cut its off-leakage in power-down
+
+* REFERENCE
+* In power-down the diode is cut off from iref and iref is pulled to vdd, so a
+* reference sourced from vdd stops at its compliance instead of flowing to vss.
+XMsw iref en nref vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ series switch, drops about 20 mV at 5 uA
+XMpu iref en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds iref at vdd in power-down
+XMref nref nref vss vss sg13_lv_nmos w=10u l=8u ng=5 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 5 uA diode, five 2 um by 8 um fingers, long to hold the ratio over vds
+XMpdn nref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ clamps the NMOS mirror gate in power-down
+
+* PMOS MIRROR
+XMn2 pbias nref vss vss sg13_lv_nmos w=4u l=8u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA, two diode fingers
+XMpd pbias pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA diode, long for matching and low leakage
+XMpup pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ clamps the PMOS mirror gate in power-down
+XMota ib_ota pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA, one diode finger
+XMgm ib_gm pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA, one diode finger
+XMsf ib_sf pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA, one diode finger
+XMdac ib_dac pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA, one diode finger
+
+* COMMON-MODE DIVIDER
+* Eight 105 kOhm units, 1.4 uA at 1.2 V: vcm1 taps five units up, vcm four.
+XMdt dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 kOhm against 840 kOhm, opens the divider in power-down
+XMdb dbot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches the top switch resistance so the taps stay centred
+XRd1 dtop d1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, as in int1_rc
+XRd2 d1 d2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRd3 d2 vcm1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRd4 vcm1 vcm vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRd5 vcm d5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRd6 d5 d6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRd7 d6 d7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRd8 d7 dbot vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+
+.ends bias

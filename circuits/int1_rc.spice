@@ -1,0 +1,84 @@
+.subckt int1_rc vdd vss up un vgp vgn x1p x1n dp dn tp tn rst
+
+* INPUT RESISTORS
+XRinp1 up inp1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rin = 210 kOhm sets beta1 with C1
+XRinp2 inp1 vgp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rin = 210 kOhm sets beta1 with C1
+XRinn1 un inn1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, matches the up side
+XRinn2 inn1 vgn vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, matches the up side
+
+* INTEGRATING CAPACITORS
+XC1p1 vgp x1n cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, four make C1 = 3.4 pF
+XC1p2 vgp x1n cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, four make C1 = 3.4 pF
+XC1p3 vgp x1n cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, four make C1 = 3.4 pF
+XC1p4 vgp x1n cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, four make C1 = 3.4 pF
+XC1n1 vgn x1p cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, matches the vgp side
+XC1n2 vgn x1p cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, matches the vgp side
+XC1n3 vgn x1p cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, matches the vgp side
+XC1n4 vgn x1p cap_cmim w=23.75u l=23.75u  $ 0.85 pF unit, matches the vgp side
+
+* DAC RESISTORS
+XRdacp1 dp dacp1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacp2 dacp1 dacp2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacp3 dacp2 dacp3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacp4 dacp3 dacp4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacp5 dacp4 dacp5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacp6 dacp5 vgn vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacn1 dn dacn1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacn2 dacn1 dacn2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacn3 dacn2 dacn3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacn4 dacn3 dacn4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacn5 dacn4 dacn5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+XRdacn6 dacn5 vgp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
+
+* T-NETWORK
+XRtap1 tp tap1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap2 tap1 tap2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap3 tap2 tap3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap4 tap3 tap4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap5 tap4 tap5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap6 tap5 tap6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap7 tap6 tap7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap8 tap7 tap8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap9 tap8 tap9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtap10 tap9 tnp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtbp1 tnp tbp1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp2 tbp1 tbp2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp3 tbp2 tbp3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp4 tbp3 tbp4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp5 tbp4 tbp5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp6 tbp5 tbp6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp7 tbp6 tbp7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp8 tbp7 tbp8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp9 tbp8 tbp9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbp10 tbp9 vgn vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtan1 tn tan1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan2 tan1 tan2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan3 tan2 tan3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan4 tan3 tan4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan5 tan4 tan5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan6 tan5 tan6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan7 tan6 tan7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan8 tan7 tan8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan9 tan8 tan9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtan10 tan9 tnn vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
+XRtbn1 tnn tbn1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn2 tbn1 tbn2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn3 tbn2 tbn3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn4 tbn3 tbn4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn5 tbn4 tbn5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn6 tbn5 tbn6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn7 tbn6 tbn7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn8 tbn7 tbn8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn9 tbn8 tbn9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtbn10 tbn9 vgp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRshunt tnp tnn vss rppd w=0.5u l=49.5u b=0  $ 25 kOhm shunt sets alpha = -2e-3 at a follower gain of 0.85
+
+* RESET
+XMri rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic inverter, no static load
+XMrip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic inverter, no static load
+XMxn x1p rst x1n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ NMOS half of the x1 gate, minimum length for low on-resistance
+XMxp x1p rstb x1n vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ PMOS half, carries the reset at vcm1 where the NMOS is weak at 1.08 V
+XMvn vgp rst vgn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ NMOS half of the virtual-ground gate, only small charge to move
+XMvp vgp rstb vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ PMOS half of the virtual-ground gate
+
+.ends int1_rc

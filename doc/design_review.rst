@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and again later by
+a second reading of the plan alone. Each row below is a failing case that the reading showed,
+with its fix and the test or run in this project that covers it. Rows whose cover is a part
+not built yet are also listed in ``signoff/pending``.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The Wiener FIR reads a DC input low. The Leapfrog caps the DC gain near 500, so with a
+       20 kHz corner a DC input reads 19 % low at tt and 48 % low at the fast corner, and tap
+       truncation adds up to 6 %.
+     - high
+     - Taps are truncated and scaled so that a DC input, through the fitted model and the
+       truncated taps, reads exactly one. DC benches average over the record the taps cover.
+     - ``tests/test_estimator.py`` (fast-corner matrices, DC at four levels), rows
+       ``dc_recovery`` and ``conversion``
+   * - 2
+     - A PMOS follower for alpha needs 1.11 V at 1.08 V and -40 C, and each T arm lifts vcm by
+       about 70 mV.
+     - high
+     - x2 sits at vcm1. NMOS followers copy it about 0.35 V down, and the T-network shunt joins
+       the two T-nodes.
+     - Project rows ``follower_gain``, ``follower_linearity``, ``follower_headroom``
+   * - 3
+     - With positive kappa the control terms are positive feedback, and x1 leaves the bound in
+       the second period.
+     - high
+     - kappa1 and kappa2 are negative. Comparator q drives the DAC input that lowers its own
+       state.
+     - ``effective_control``, and the planted fault ``tests/faults/swapped_dac_decision.patch``
+       caught by ``wakeup_valid``
+   * - 4
+     - With the Rdac ends parked low the OTA input common mode falls to 0.42 V, and an offset
+       of 1 mV parks x2 at 0.5 V, so the fit linearises gmc, daci and sfbuf in compression.
+     - medium
+     - park ties the Rdac ends to vcm. The fit trims a DC input until x2 is within 10 mV of
+       zero and logs x1, x2 and the OTA input common mode.
+     - The fit's printed operating point in ``dc`` and ``halfscale``, ``tests/test_fit.py``
+   * - 5
+     - At the fast corner x1 peaks at 0.40 V with a 50 mV comparator offset, and kappa2 falls
+       below the stage-2 condition for effective control.
+     - medium
+     - beta T is 0.35 at tt, kappa2 is 0.40 V at tt, and the comparator has a 3 sigma offset
+       budget of 30 mV.
+     - ``effective_control``, ``effective_control_mismatch``, project rows
+       ``effective_control_mismatch_fast`` and ``comparator_offset``
+   * - 6
+     - Power-down current has three paths at the fast corner: the reference shunted to vss, the
+       wide PMOS Rdac drivers, and decap fill cells.
+     - high
+     - The reference diode is disconnected and iref pulled to vdd, a PMOS header stacks above
+       the drivers, and the sequencer's flow uses fill cells only.
+     - ``powerdown_current`` with the reference sourced from vdd through a PMOS mirror
+   * - 7
+     - Resetting each OTA output to its own input leaves the OTA in a stable off state under its
+       CMFB.
+     - high
+     - Reset is differential (x1p to x1n, vgp to vgn).
+     - ``wakeup`` at every corner, with the bias lines and both common modes checked
+   * - 8
+     - x2 is never reset and can enter control near 0.9 V differential, and ready comes before
+       the states are inside the bound.
+     - medium
+     - gmc shorts x2 in reset, park drops with comp_en, and ready follows rst by 6 cycles
+       (15 cycles in all).
+     - ``wakeup_valid`` at every corner
+   * - 9
+     - A transistor sequencer makes each long run about 11 CPU-minutes, and CI about 45 minutes.
+     - medium
+     - control, dc and halfscale run the sequencer's RTL in d_cosim behind kit output buffers.
+     - CPU time of each long run, printed by the benches
+   * - 10
+     - The noise budget left out Rdac and the T-network.
+     - medium
+     - The budget is 78 dB below a -3 dBFS tone at 85 C.
+     - Project row ``int1_noise``
+   * - 11
+     - The en-gated clock fails the flow's clock-gating hold check by about 75 ns.
+     - high
+     - The flow's SDC declares en asynchronous, with the reason beside it.
+     - ``sequencer_hold`` (flow not built yet)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The SNDR row never exercises the AC fit. If the x2 control column were scaled by the
+       whole steered current, kappa2 would double and in-band x1 would leak to the estimate,
+       while the DC rows would still pass.
+     - high
+     - The dac2 excitation is 1 A from x2n into x2p, and a decision moves half the steered
+       current, so the column is scaled by minus half of it. Both DAC levels come from block
+       runs at the same corner. The sndr bench must build its estimator from that corner's fit
+       of the transistors, and the model must take beta1, C2 and the DAC levels from block runs.
+     - ``tests/test_fit.py``, ``tests/test_records.py`` (known RC system, factor-of-2 check);
+       the sndr part waits for the model
+   * - 13
+     - ota and int1_rc drawn as separate cells leave the wires at the virtual grounds outside
+       every DRC, LVS and extraction.
+     - medium
+     - A drawn int1 cell places and routes both, and whole-circuit runs use its extraction.
+     - Layout not built yet
+   * - 14
+     - NMOS-only reset switches in int1_rc barely conduct at the slow corner, so x1 saturates
+       during reset and recovers too slowly at full scale.
+     - high
+     - int1_rc takes vdd and inverts rst locally, and its reset switches are transmission
+       gates.
+     - ``wakeup`` at plus and minus full scale, each 10 mV beyond 0.9 full scale
+   * - 15
+     - Rescaling a 20 kHz Wiener estimator to unity at DC makes a 12 kHz tone read 37 % high
+       at the fast corner, and no row looks above 3 kHz.
+     - medium
+     - The Wiener corner is 60 kHz, and the band is limited afterwards by the averaging of the
+       DC benches or the FFT of the SNDR bench.
+     - ``tests/test_estimator.py`` (gain at DC, 3, 12 and 20 kHz at tt and fast)
