@@ -78,7 +78,7 @@ XMri rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XMrip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic inverter, no static load
 XMxn x1p rst x1n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ NMOS half of the x1 gate, minimum length for low on-resistance
 XMxp x1p rstb x1n vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ PMOS half, carries the reset at vcm1 where the NMOS is weak at 1.08 V
-XMvn vgp rst vgn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ NMOS half of the virtual-ground gate, only small charge to move
-XMvp vgp rstb vgn vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ PMOS half of the virtual-ground gate
+XMvn vgp rst vgn vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ NMOS half of the virtual-ground gate, wide so the 0.64 uA input current leaves about 2 mV at slow
+XMvp vgp rstb vgn vdd sg13_lv_pmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ PMOS half, matches XMvn, both halves are weak at mid-rail at 1.08 V and -40 C
 
 .ends int1_rc

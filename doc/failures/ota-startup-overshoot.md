@@ -1,26 +1,36 @@
-# ota: outputs stick near vdd after enable (open)
+# ota: outputs stick near vdd after enable (open at slow)
 
 ## What fails
 
-In a start-up run of int1 (en and a 2 uA ib rising together at 1 us, rst high until 3 us, inputs parked at vcm), the output common mode overshoots to about vdd - 15 mV at 1.5 us and comes back below 0.8 V only at 6.6 us (tt), 7.3 us (slow) and 5.6 us (fast). At the slow corner it then swings down to about 0 V (8 to 9 us) and settles at 0.662 V only near 13 us. The fixed-load gate pb is pulled around by the first-stage swing through the load gate-drain capacitance. The wake-up row needs the states settled about 1.75 us after en.
+The sequencer needs the x1 common mode within 30 mV of vcm1 no later than 1.5 us after en, with rst high and the input at plus or minus 0.9 full scale. With the bias block driving ib and rst high until 3.25 us, the first OTA kept x1 near vdd through the whole reset window at every corner (1.19 V at tt, 1.07 V at slow, 1.31 V at fast).
 
 ## Cause
 
-- In power-down the fixed-load gate (pb) is clamped to vdd. At enable it has to fall about 0.6 V with 2 uA into roughly 9 pF of load gates, which takes about 2 us.
-- Meanwhile the tail pulls the first-stage outputs down, so the output devices drive x1 to vdd.
-- With the sense inputs near vdd, the sense transistors of the CMFB pair sit in triode with their drains at the CMFB diode (about 0.47 V). Their tails therefore still draw about 40 % of the current through the reference side. The CMFB load then gains only 0.3 uA over the pair current, so it slews s1 back at about 0.2 V/us.
+- In power-down the fixed-load gate (pb) was clamped to vdd. At enable it had to fall about 0.6 V with 2 uA into roughly 9 pF of load gates, which takes about 2 us. Meanwhile the tail pulled the first-stage outputs down, so the output devices drove x1 to vdd.
+- The input current in reset unbalanced the first stage at slow (ota-reset-imbalance.md).
+- The CMFB had almost no range to pull the outputs down (ota-cmfb-range.md).
 
-## Tried
+## Fix
 
-| Change | Result |
-|---|---|
-| CMFB loads and diodes without degeneration, 8 um by 8 um | CM back at 3.4 us (tt), but CM phase margin fell to 41 deg |
-| pb held at vss in power-down, diode cut at its supply end, so the outputs rise from vss | CM back at about 4.4 us (pb charges slowly through the degenerated diode), power-down current 0.34 uA at fast, CM offset back to 31 mV |
+- pb is left free in power-down. A boost sinks 16 uA from pb at enable and turns itself off when a small PMOS replica on pb draws more than a 1 uA sink. The boost is held off in power-down, so it draws no current there.
+- The virtual-ground reset gate in int1_rc is 10 um per half.
+- The CMFB loads and diodes are wider and shorter, with less degeneration.
 
-Neither was kept.
+The start-up run is int1 with the bias block, 0.3 pF on each x1 node, en rising at 1 us, rst high until 3.25 us, the input through 2 kOhm per side, and dp = dn = vcm, tp = tn = 0.4 V. The time is the last moment the x1 common mode is more than 30 mV from vcm1 before rst falls, measured from en.
+
+| Corner | +0.9 full scale | -0.9 full scale | Peak common mode |
+|---|---|---|---|
+| tt | 1.46 us | 1.46 us | 0.83 V |
+| slow | 1.58 us | 1.58 us | 0.79 V |
+| fast | 1.40 us | 1.40 us | 0.89 V |
+
+After rst falls, x1 integrates at 0.37 V/us (tt), 0.31 V/us (slow) and 0.44 V/us (fast) with the DACs parked, with the sign of the input.
+
+## Still open
+
+- Slow misses the 1.5 us limit by about 80 ns. The outputs only start to rise 0.7 us after en, because pb is still settling. The boost ends with pb about 0.13 V above its final value at slow, and the rest takes about 0.6 us at 2 uA. A replica one quarter as wide made the boost end later, but at fast it never turned off and held x1 at vss.
+- The outputs then rise at the Miller slew rate, and C1 lifts the virtual grounds with them. The common mode overshoots by about 0.11 V at slow before the CMFB brings it back.
 
 ## Next steps
 
-- Sense the output common mode through a divider, so the CMFB pair keeps its range up to vdd.
-- Reduce the charge on pb. Options are a smaller fixed load with the pair taking more of the noise budget, or a stronger pb diode.
-- Add a clamp that turns on the CMFB load fully when an output rises above about vdd - 0.25 V.
+- End the boost from a replica that tracks the final pb more closely over corners, or precharge pb to a diode level in power-down without a static path.
