@@ -1,6 +1,8 @@
 Tekra control: state bound over 600 periods at 0.9 full scale
 
 * OPTIONS
+* A tenth of the sign-off tolerance halves the CPU time of these 600 periods.
+.option reltol=1e-3
 .param udc=0.9 fin=0
 .include fixture.spi
 .include ../build/sequencer/sequencer_cosim.spice

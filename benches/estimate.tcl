@@ -69,7 +69,10 @@ simulate trim_fine [string map [list @FROM@ [expr {$trim - 1e-3}] @TO@ [expr {$t
 set trim [numpy trim [file join $dir trim_fine.txt]]
 
 # AC RUNS
+# The fit stops at 50 kHz: above it the OTA and follower poles add phase that a two-state
+# model can only absorb by bending its damping terms.
 set ac {
+.include @ROOT@/benches/fitcore.spi
 .param u_trim=@TRIM@ @DRIVE@=1
 .control
 set wr_singlescale
@@ -78,7 +81,7 @@ let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
 let vg = (v(xint1.vgp) + v(xint1.vgn)) / 2
 echo "operating_point x1 = $&x1 x2 = $&x2 ota_input_cm = $&vg"
-ac dec 10 1k 200k
+ac dec 20 500 50k
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
 wrdata @DIR@/ac_@NAME@.txt x1 x2
@@ -125,8 +128,8 @@ reset
 op
 let swing_minus = v(dp) - v(dn)
 let sink_minus = i(vxp) - i(vxn)
-let dac1_level = (swing_plus - swing_minus) / 4
-let dac2_level = (sink_plus - sink_minus) / 4
+let dac1_level = (op1.swing_plus - swing_minus) / 4
+let dac2_level = (op1.sink_plus - sink_minus) / 4
 echo "levels dac1 = $&dac1_level dac2 = $&dac2_level"
 .endc
 }
@@ -146,6 +149,7 @@ puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 \
 # CONVERSION
 set stop [expr {6e-6 + ($records + 4) * $period}]
 set seconds [simulate convert [string map [list @UDC@ $udc @STOP@ $stop @PDK@ $env(PDK_ROOT)] {
+.option reltol=1e-3
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param udc=@UDC@
 .include @ROOT@/benches/fixture.spi
