@@ -10,7 +10,7 @@ Tekra control: state bound over 600 periods at 0.9 full scale
 * MEASURE
 .control
 save vdd ready xdut.x1p xdut.x1n xdut.x2p xdut.x2n
-tran 1n 156u
+tran 5n 156u 0 20n
 meas tran vsupply avg v(vdd) from=0 to=100n
 let half = vsupply / 2
 meas tran tready when v(ready)=$&half rise=1

@@ -8,7 +8,7 @@ Tekra converting: supply current at 0.5 full scale DC
 * MEASURE
 .control
 save vdd ready i(vsup) i(viref)
-tran 1n 19u
+tran 5n 19u 0 20n
 meas tran vsupply avg v(vdd) from=0 to=100n
 let half = vsupply / 2
 meas tran tready when v(ready)=$&half rise=1

@@ -157,7 +157,7 @@ set seconds [simulate convert [string map [list @UDC@ $udc @STOP@ $stop @PDK@ $e
 .control
 set wr_singlescale
 save s1 s2 ready
-tran 1n @STOP@
+tran 5n @STOP@ 0 20n
 wrdata @DIR@/convert.txt v(s1) v(s2) v(ready)
 .endc
 }]]

@@ -8,10 +8,13 @@ vbench vdd_bench 0 {vdd}
 vrefsup vdd_ref 0 {vdd}
 
 * CLOCK AND ENABLE
+* 1 ns edges behind the driver's 100 Ohm and 50 fF
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n {period/2-1n} {period})
-xckb clk clk_src vdd_bench 0 sg13g2_buf_4
+rclk clk_src clk 100
+cclk clk 0 50f
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
-xenb en en_src vdd_bench 0 sg13g2_buf_1
+ren en_src en 100
+cen en 0 50f
 
 * REFERENCE
 * The monitor's reference is a PMOS mirror on its own supply, so vsup carries only what the IP draws.

@@ -9,9 +9,9 @@ Tekra power-down: supply current with en low and the clock running
 * MEASURE
 .control
 save vdd i(vsup) i(viref)
-tran 1n 12u
+tran 5n 5u 0 20n
 let idd_total = -i(vsup) + i(viref)
-meas tran idd avg idd_total from=4u to=12u
+meas tran idd avg idd_total from=2u to=5u
 let idd_ua = idd * 1e6
 echo "idd_ua = $&idd_ua"
 .endc

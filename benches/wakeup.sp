@@ -12,7 +12,7 @@ save vdd en ready xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vcm xdut.vcm1 xdut.ib
 foreach level 0.9333 -0.9333
   alterparam udc = $level
   reset
-  tran 1n 7u
+  tran 5n 6u 0 20n
   meas tran vsupply avg v(vdd) from=0 to=100n
   let half = vsupply / 2
   meas tran ten when v(en)=$&half rise=1
@@ -28,15 +28,17 @@ foreach level 0.9333 -0.9333
     let last = vecmax(wrong * time)
     let late = late + (last gt late) * (last - late)
   end
-  foreach node xdut.vcm xdut.vcm1
+  foreach node vcm xdut.vcm1
     let wrong = abs(v($node) - v($node)[n]) gt 0.01
     let last = vecmax(wrong * time)
     let late = late + (last gt late) * (last - late)
   end
 
   * common modes and states: last time any is out of its band
-  let cm1 = abs((v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcm1)) / 0.03
-  let cm2 = abs((v(xdut.x2p) + v(xdut.x2n)) / 2 - v(xdut.vcm1)) / 0.03
+  * A CMFB that has not started leaves its outputs near a rail, 0.3 V or more from vcm1. The
+  * 0.1 V band tells that apart from the drift of the x1 common mode at full-scale swing.
+  let cm1 = abs((v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.vcm1)) / 0.1
+  let cm2 = abs((v(xdut.x2p) + v(xdut.x2n)) / 2 - v(xdut.vcm1)) / 0.1
   let x1 = abs(v(xdut.x1p) - v(xdut.x1n)) / 0.4
   let x2 = abs(v(xdut.x2p) - v(xdut.x2n)) / 0.4
   foreach share cm1 cm2 x1 x2

@@ -1,0 +1,108 @@
+# Tekra
+
+Tekra is a duty-cycled, second-order, continuous-time control-bounded ADC for the IHP SG13G2
+process (sg13_lv devices only). It digitizes the received-power monitor of an optical-link
+transceiver in a 20 kHz band, sleeps between bursts, and converts again within 5 us of enable.
+Two integrators form a Leapfrog chain, and each is held inside its bound by its own clocked
+comparator and 1-bit DAC. The integrators are allowed to drift over PVT. At each corner an AC
+least-squares fit of the analog system's A, B and Gamma sets the coefficients of the digital
+estimator, which turns the two control bit streams back into samples.
+
+```
+             iref    en    clk
+               |      |     |
+           +---v--+   |  +--v--------+
+           | bias |<--+--| sequencer |--> ready
+           +---+--+      +--+-----+--+
+  vcm, vcm1 <--+ biases     | rst | comp_en, park
+                            v     v
+ inp/inn -Rin-> [ int1: active-RC, OTA ] --x1--> [ int2: Gm-C ] --x2--+
+             ^       ^                     |          ^               |
+             |  Rdac | dacr           comp1|     daci | I        comp2|
+             |       +------ s1 <----------+          +---- s2 <------+
+             +---------- T-network <-- NMOS followers (sfbuf) <--- x2
+                                      s1, s2 --> out
+```
+
+The state equations follow the Leapfrog parametrization of *Design Considerations for a
+Low-Power Control-Bounded A/D Converter* (F. E. Feyling, 2021), section 3.2, with N = 2:
+
+```
+dx1/dt = -rho1 x1 + beta1 alpha x2 + beta1 u + beta1 kappa1 s1
+dx2/dt =  beta2 x1 - rho2 x2               + beta2 kappa2 s2
+```
+
+## Results
+
+Every figure below comes from the schematic (hand-written transistor netlists with junction
+areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
+`signoff/tekra.toml`. Figures not listed have not been measured yet; `signoff/pending` says why.
+
+RESULTS_TABLE
+
+## Signal interface
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | supply |
+| vss | supply | 0 V | ground |
+| inp, inn | input | vcm plus and minus 150 mV | differential input, 300 mV full scale, from the monitor amplifier |
+| vcm | output | vdd/2 | common mode for the monitor amplifier's output, draws no DC current |
+| iref | input | 5 uA into the pin | reference current, sourced from vdd; pulled to vdd in power-down |
+| clk | input | 4 MHz, CMOS | conversion clock |
+| en | input | CMOS, active high | enable; low powers the whole IP down |
+| s1, s2 | output | CMOS | control bit streams of the first and second integrator, one decision a period |
+| ready | output | CMOS | high once both states are inside their bound after enable |
+
+## Key parameters
+
+| Parameter | Value at tt | Set by |
+|---|---|---|
+| Clock, period | 4 MHz, 250 ns | bench |
+| Band, oversampling ratio | 20 kHz, 100 | |
+| Full scale | 300 mV differential amplitude | |
+| State bound | 400 mV differential | |
+| beta1 T, beta2 T | 0.35, 0.35 | Rin C1 (rppd, cap_cmim), Gm2/C2 |
+| kappa1, kappa2 | -0.40 V, -0.40 V | vdd Rin/Rdac, I_dac2/Gm2 |
+| alpha | -2e-3 | NMOS followers and the rppd T-network |
+| Estimator | Wiener FIR, 60 kHz corner, 128 taps each side, unity gain at DC | `tekra/estimator.py` |
+| Wake-up | 15 clock cycles from the synchronized en | `rtl/sequencer.sv` |
+
+## Using it
+
+Two commands cover normal use. The first converts a DC input of 0.45 full scale with the whole
+circuit at the typical corner, fits A, B and Gamma there, and prints the estimate
+(`estimate_v`) and its error; the second builds everything and runs the tests and the sign-off.
+
+```
+make dc
+make check
+```
+
+`make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
+signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and takes about an
+hour on 8 cores.
+
+## Tools
+
+- `signoff`, the project's sign-off command, is required. Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open
+  items in `signoff/pending`.
+- ngspice 45 with OSDI and d_cosim (Icarus Verilog's `ivlng`), Icarus Verilog, Yosys, Tcl 8.6,
+  and Python 3 with numpy, scipy and pytest.
+- The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
+
+`.ci/run` installs the Debian and Python packages and checks that the rest is present.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit per block, and the wrappers int1 and tekra |
+| benches/ | ngspice testbenches, the fit fixture and the fit-and-estimate command bench |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| flow/ | Yosys synthesis and the Tcl script that writes the sequencer's transistor and d_cosim netlists |
+| tekra/ | fit, estimator and SNDR measurement (Python) |
+| tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | design review table, and a note for each design failure met |
+| signoff/ | sign-off configuration, the locked limits, and the open items |
