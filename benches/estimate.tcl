@@ -148,8 +148,9 @@ puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 \
 
 # CONVERSION
 set stop [expr {6e-6 + ($records + 4) * $period}]
+# The 600 periods run at a looser tolerance than sign-off's 1e-4, as in the control bench.
 set seconds [simulate convert [string map [list @UDC@ $udc @STOP@ $stop @PDK@ $env(PDK_ROOT)] {
-.option reltol=1e-3
+.option reltol=2e-3
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param udc=@UDC@
 .include @ROOT@/benches/fixture.spi

@@ -1,19 +1,17 @@
 .subckt daci vdd vss s sb park outp outn ib
 
 * STEERING LOGIC
-* Half a goes to outp when s or park is high, half b when s is high and park low.
+* Half a goes to outp when s or park is high, half b follows s alone. park is only high while
+* the comparator holds s and sb low, so b then goes to outn and the halves split. sb is not
+* needed, and park keeps half a on outp in every parked state.
 XMna1 gan s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic, minimum size
 XMna2 gan park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic, minimum size
 XMpa1 na s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ series pair, twice the width
 XMpa2 gan park na vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ series pair, twice the width
 XMia gap gan vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic inverter
 XMiap gap gan vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic inverter
-XMnb1 gbp sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic, minimum size
-XMnb2 gbp park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic, minimum size
-XMpb1 nb sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ series pair, twice the width
-XMpb2 gbp park nb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ series pair, twice the width
-XMib gbn gbp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic inverter
-XMibp gbn gbp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic inverter
+XMib gbn s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic inverter
+XMibp gbn s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic inverter
 
 * BIAS
 XMb0 ib ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 uA reference diode, unit of every sink below
@@ -31,7 +29,7 @@ XMca ca cn ta vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.
 XMcb cb cn tb vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches XMca
 XMsap outp gap ca vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ switch in triode, small drop
 XMsan outn gan ca vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches XMsap
-XMsbp outp gbp cb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches XMsap
+XMsbp outp s cb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches XMsap
 XMsbn outn gbn cb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches XMsap
 
 .ends daci

@@ -20,3 +20,7 @@ Not found yet. Every node voltage is smooth up to the stop, with clkb a few mill
 
 - Try a clock gate without a series stack on clkb, and a larger clkg inverter input so that clkb moves more slowly.
 - Try trtol and a minimum step in the bench, and check whether the whole-circuit runs, with two comparators over 600 periods, meet it at all.
+
+## Later change
+
+The clock gate was removed. clk now drives the tail and the precharge gates directly, and en opens a foot device under the tail. A first version returned the set and reset buffers to that foot, and tt sample 8 of the offset bench stopped the same way on the foot node (11.1 us, at a rising clk edge). The buffers now have their own small foot device, and all 16 samples ran at tt, slow and fast.
