@@ -4,7 +4,7 @@ Tekra control: state bound over 600 periods at 0.9 full scale
 * A looser tolerance than sign-off's reltol of 1e-4 cuts the CPU time of these 600 periods
 * by two thirds. Charge errors of the integrators act on the input and the DACs alike.
 .option reltol=2e-3
-.param udc=0.9 fin=0
+.param udc=0.9
 .include fixture.spi
 .include ../build/sequencer/sequencer_cosim.spice
 

@@ -1,7 +1,7 @@
 Tekra converting: supply current at 0.5 full scale DC
 
 * OPTIONS
-.param udc=0.5
+.param udc=0.5 fin=0
 .include fixture.spi
 .include ../build/sequencer/sequencer.spice
 

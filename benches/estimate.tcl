@@ -152,7 +152,7 @@ set stop [expr {6e-6 + ($records + 4) * $period}]
 set seconds [simulate convert [string map [list @UDC@ $udc @STOP@ $stop @PDK@ $env(PDK_ROOT)] {
 .option reltol=2e-3
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param udc=@UDC@
+.param udc=@UDC@ fin=0
 .include @ROOT@/benches/fixture.spi
 .include @ROOT@/build/sequencer/sequencer_cosim.spice
 .control

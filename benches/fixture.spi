@@ -1,5 +1,5 @@
 * CONVERTER FIXTURE
-.param period=250n t_en=0.5u full_scale=0.3 udc=0 fin=0 rs_mon=2k iref_nom=5u
+.param period=250n t_en=0.5u full_scale=0.3 rs_mon=2k iref_nom=5u
 .param phase={fin == 0 ? 1.5707963268 : 0}
 
 * SUPPLIES

@@ -2,7 +2,7 @@ Tekra power-down: supply current with en low and the clock running
 
 * OPTIONS
 * en never rises in this run.
-.param t_en=1
+.param t_en=1 udc=0 fin=0
 .include fixture.spi
 .include ../build/sequencer/sequencer.spice
 

@@ -2,7 +2,7 @@ Tekra wake-up: enable to ready, with bias, common modes and states checked
 
 * OPTIONS
 * Both full-scale polarities are run, each 10 mV beyond 0.9 full scale to stand for an OTA offset.
-.param udc=0.9333
+.param udc=0.9333 fin=0
 .include fixture.spi
 .include ../build/sequencer/sequencer.spice
 
@@ -48,7 +48,7 @@ foreach level 0.9333 -0.9333
   end
 
   let early = late - tready
-  let early_ready_ns = (early gt 0) * early * 1e9
+  let early_ready_ns = (early gt 0) * early * 1e9 + 0
   echo "early_ready_ns = $&early_ready_ns"
 end
 .endc
