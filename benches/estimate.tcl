@@ -1,8 +1,6 @@
 # Fit the converter at this corner, convert a DC input and read it back through the estimator.
 
 set mode [lindex $argv 0]
-set root [pwd]
-set dir $env(SIGNOFF_DIR)
 switch -- $mode {
     dc { set udc $env(SIGNOFF_UDC) }
     halfscale { set udc 0.5 }
@@ -13,34 +11,7 @@ set period 250e-9
 set first_edge 100e-9
 set records 600
 
-# NGSPICE RUNS
-proc simulate {name body} {
-    global dir env root
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle "Tekra $name"
-    puts $handle ".include $env(SIGNOFF_HEADER)"
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
-    puts $handle ".include $root/circuits/int1.spice"
-    puts $handle [string map [list @DIR@ $dir @ROOT@ $root] $body]
-    puts $handle ".end"
-    close $handle
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]} {
-        puts stderr "ngspice failed on $name: $message"
-        exit 1
-    }
-    set handle [open [file join $dir $name.log]]
-    set log [read $handle]
-    close $handle
-    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\M} {(?n)error:} {Timestep too small} {aborted} {(?n)^.*failed!}} {
-        if {[regexp $pattern $log found]} {
-            puts stderr "ngspice on $name: $found (see $dir/$name.log)"
-            exit 1
-        }
-    }
-    return [expr {([clock milliseconds] - $start) / 1000.0}]
-}
+source [file join [pwd] benches simulate.tcl]
 
 proc numpy {args} {
     global python
@@ -148,9 +119,7 @@ puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 \
 
 # CONVERSION
 set stop [expr {6e-6 + ($records + 4) * $period}]
-# The 600 periods run at a looser tolerance than sign-off's 1e-4, as in the control bench.
-set seconds [simulate convert [string map [list @UDC@ $udc @STOP@ $stop @PDK@ $env(PDK_ROOT)] {
-.option reltol=2e-3
+set run [simulate_long convert [string map [list @UDC@ $udc @STOP@ $stop] {
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param udc=@UDC@ fin=0
 .include @ROOT@/benches/fixture.spi
@@ -162,6 +131,5 @@ tran 5n @STOP@ 0 20n
 wrdata @DIR@/convert.txt v(s1) v(s2) v(ready)
 .endc
 }]]
-puts "convert_seconds = $seconds"
 puts [numpy estimate --system $system --record [file join $dir convert.txt] --udc=$udc --vdd $env(SIGNOFF_VDD) \
     --period $period --first-edge $first_edge --periods $records]

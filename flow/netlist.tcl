@@ -128,7 +128,9 @@ foreach port $outputs {
     lappend lines "Xbuffer_$port $port ${port}_logic vdd vss $output_buffer"
 }
 lappend lines ".model sequencer_sense adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)"
-lappend lines ".model sequencer_rtl d_cosim(simulation=\"ivlng\" sim_args=\[\"$vvp\"\])"
+# ngspice lowers the case of sim_args, so the path is given from the project root, where the
+# benches start ngspice.
+lappend lines ".model sequencer_rtl d_cosim(simulation=\"ivlng\" sim_args=\[\"build/sequencer/sequencer_cosim.vvp\"\])"
 lappend lines ".model sequencer_drive dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p)"
 lappend lines ".ends sequencer"
 spit [file join $build sequencer_cosim.spice] "[join $lines \n]\n"
