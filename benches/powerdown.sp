@@ -1,9 +1,9 @@
 Tekra power-down: supply current with en low and the clock running
 
 * OPTIONS
-* en never rises in this run.
-.param t_en=1 udc=0 fin=0
 .include fixture.spi
+* en never rises in this run. The line stands after the fixture, whose default it replaces.
+.param t_en=1 udc=0 fin=0
 .include ../build/sequencer/sequencer.spice
 
 * MEASURE
