@@ -36,9 +36,35 @@ dx2/dt =  beta2 x1 - rho2 x2               + beta2 kappa2 s2
 
 Every figure below comes from the schematic (hand-written transistor netlists with junction
 areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
-`signoff/tekra.toml`. Figures not listed have not been measured yet; `signoff/pending` says why.
+`signoff/tekra.toml`. `signoff/pending` says why each open row is open.
 
-RESULTS_TABLE
+All figures come from the clean-clone run of `.ci/run` (`signoff run signoff/tekra.toml`) on
+2026-12-20, except the power-down current, which comes from `signoff sim signoff/tekra.toml
+powerdown --corner fast` after its bench was corrected. "Stopped" marks a run that ngspice ended
+with "Timestep too small" at every tolerance (see `doc/failures/simulation-timestep.md`).
+
+| Row | Limit | tt | slow | fast | Bench | State |
+|---|---|---|---|---|---|---|
+| Supply current converting | at most 250 uA | stopped | | | converting | open |
+| Effective control, DC, peak of x1 and x2 | at most 0.4 V | stopped | 0.350, 0.241 V | 0.288, 0.261 V | control | open |
+| Effective control, 20 kHz | at most 0.4 V | 0.220, 0.200 V | stopped | 0.257, 0.242 V | control | open |
+| Effective control with mismatch, 4 samples | at most 0.4 V | 0.196 to 0.227 V | | | control | met |
+| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.473, stopped, 0.018, 0.236, stopped % | | | dc | open |
+| Conversion at 0.5 FS | at most 0.3 % FS | 0.266 % | stopped | | halfscale | open |
+| OTA loop phase margin | at least 55 deg | 75.1 | 83.9 | 67.2 | ota_loop | met on the schematic |
+| OTA CM loop phase margin | at least 50 deg | 74.2 | 75.7 | 72.9 | ota_cm | met on the schematic |
+| Gm-C CM loop phase margin | at least 50 deg | 57.6 | 62.7 | 53.9 | gmc_cm | met |
+| Enable to ready | at most 5 us | 3.85 us | 3.85 us | 3.85 us, one run stopped | wakeup | open |
+| Early ready | at most 0 ns | 0 | 0 | 539 ns | wakeup | open |
+| Power-down current | at most 1 uA | | | 0.599 uA | powerdown | met |
+| Follower gain, lowest over x2 plus and minus 0.15 V | at least 0.8 | 0.860 | 0.864 | 0.857 | follower | met |
+| Follower gain spread | at most 5 % | 1.01 % | 1.16 % | 0.90 % | follower | met |
+| Follower output above vss | at least 0.15 V | 0.352 V | 0.219 V | 0.481 V | follower | met |
+| Comparator offset, 3 sigma, 16 samples | at most 30 mV | 24.4 mV | 21.7 mV | 23.9 mV | offset | met |
+| int1 noise, -3 dBFS tone over noise in 20 kHz at 85 C (.noise estimate) | at least 78 dB | 78.6 dB | 78.2 dB | 79.0 dB | noise | met |
+
+The OTA rows ask for the extracted layout, which is not drawn yet. The model rows (SNDR, model
+agreement) and the sequencer's bench and flow are not built yet.
 
 ## Signal interface
 
@@ -80,8 +106,8 @@ make check
 ```
 
 `make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
-signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and takes about an
-hour on 8 cores.
+signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and takes about
+80 minutes on 8 cores.
 
 ## Tools
 
