@@ -49,6 +49,7 @@ with "Timestep too small" at every tolerance (see `doc/failures/simulation-times
 | Effective control, DC, peak of x1 and x2 | at most 0.4 V | stopped | 0.350, 0.241 V | 0.288, 0.261 V | control | open |
 | Effective control, 20 kHz | at most 0.4 V | 0.220, 0.200 V | stopped | 0.257, 0.242 V | control | open |
 | Effective control with mismatch, 4 samples | at most 0.4 V | 0.196 to 0.227 V | | | control | met |
+| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | 0.252 to 0.297 V | control | met |
 | DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.473, stopped, 0.018, 0.236, stopped % | | | dc | open |
 | Conversion at 0.5 FS | at most 0.3 % FS | 0.266 % | stopped | 0.133 % | halfscale | open |
 | OTA loop phase margin | at least 55 deg | 75.1 | 83.9 | 67.2 | ota_loop | met on the schematic |
