@@ -69,7 +69,7 @@ proc simulate_long {name body} {
             puts stderr "ngspice on $run: $problem (see $dir/$run.log)"
             exit 1
         }
-        puts stderr "ngspice on $run stopped: $problem"
+        puts stderr "$run ended early at a clock edge and is repeated at a tighter tolerance (see $dir/$run.log)"
     }
     puts stderr "ngspice on $name stopped at every tolerance"
     exit 1

@@ -39,7 +39,9 @@ A looser charge tolerance (chgtol) moved the comparator offset, so it was not tr
 - The bench drives clk and en through 100 Ohm and 50 fF, as a real driver would.
 - The long transients (control, dc, halfscale) run as command benches. A run that stops with
   "Timestep too small" is repeated at reltol 1e-3 and then 5e-4. Each attempt keeps its own log,
-  and the bench prints how many attempts it took. Any other ngspice error ends the bench.
+  and the bench prints how many attempts it took. Any other ngspice error ends the bench. The
+  line that announces a repeat must not quote ngspice's message, because the sign-off voids a
+  command whose output holds it; the message stays in the attempt's log.
 
 The shorter decks (converting, wakeup, powerdown) keep the sign-off tolerance of 1e-4 and have
 no repeat.
