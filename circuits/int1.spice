@@ -5,5 +5,5 @@ xrc vdd vss up un vgp vgn x1p x1n dp dn tp tn rst int1_rc
 
 * WIRE LOADS
 cwgp vgp vss 8f   $ virtual grounds, short and shielded
-cwgn vgn vss 8f
+cwgn vgn vss 8f   $ matches cwgp
 .ends int1

@@ -83,7 +83,7 @@ agreement) and the sequencer's bench and flow are not built yet.
 
 ## Key parameters
 
-| Parameter | Value at tt | Set by |
+| Parameter | Design value at tt | Set by |
 |---|---|---|
 | Clock, period | 4 MHz, 250 ns | bench |
 | Band, oversampling ratio | 20 kHz, 100 | |
@@ -94,6 +94,10 @@ agreement) and the sequencer's bench and flow are not built yet.
 | alpha | -2e-3 | NMOS followers and the rppd T-network |
 | Estimator | Wiener FIR, 60 kHz corner, 128 taps each side, unity gain at DC | `tekra/estimator.py` |
 | Wake-up | 15 clock cycles from the synchronized en | `rtl/sequencer.sv` |
+
+The design values are targets. The AC fit of the schematic at tt (bench dc, same run as the
+results) gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.402 V, kappa2 -0.409 V and alpha
+-2.06e-3, with a misfit of 1.4 %.
 
 ## Using it
 
