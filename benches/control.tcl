@@ -2,7 +2,7 @@
 
 source [file join [pwd] benches simulate.tcl]
 
-set run [simulate_long control {
+set run [simulate_transient control 156e-6 {
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param udc=0.9
 .include @ROOT@/benches/fixture.spi
@@ -10,6 +10,8 @@ set run [simulate_long control {
 .control
 save vdd ready xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 tran 5n 156u 0 20n
+let reached = time[length(time)-1]
+echo "reached = $&reached"
 meas tran vsupply avg v(vdd) from=0 to=100n
 let half = vsupply / 2
 meas tran tready when v(ready)=$&half rise=1

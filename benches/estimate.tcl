@@ -119,7 +119,7 @@ puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 \
 
 # CONVERSION
 set stop [expr {6e-6 + ($records + 4) * $period}]
-set run [simulate_long convert [string map [list @UDC@ $udc @STOP@ $stop] {
+set run [simulate_transient convert $stop [string map [list @UDC@ $udc @STOP@ $stop] {
 .include @PDK@/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param udc=@UDC@ fin=0
 .include @ROOT@/benches/fixture.spi
@@ -128,6 +128,8 @@ set run [simulate_long convert [string map [list @UDC@ $udc @STOP@ $stop] {
 set wr_singlescale
 save s1 s2 ready
 tran 5n @STOP@ 0 20n
+let reached = time[length(time)-1]
+echo "reached = $&reached"
 wrdata @DIR@/convert.txt v(s1) v(s2) v(ready)
 .endc
 }]]

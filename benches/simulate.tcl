@@ -17,60 +17,47 @@ proc read_log {path} {
     return $text
 }
 
-# One run. Returns "" when it went through, or the line that stopped it.
-proc run_once {name text} {
+# One run, at the tolerances of the sign-off header. Any ngspice error ends the bench, and
+# its message goes to stderr as ngspice wrote it.
+proc simulate {name body} {
     global dir
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
-    puts $handle $text
+    puts $handle [deck_text $name $body]
     close $handle
-    set failed [catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]
-    set log [read_log [file join $dir $name.log]]
-    foreach pattern {{Timestep too small[^\n]*} {(?n)^\s*(Error|ERROR|Fatal)\M[^\n]*} {(?n)error:[^\n]*} {aborted} {(?n)^.*failed!}} {
-        if {[regexp $pattern $log found]} {
-            return $found
+    set log [file join $dir $name.log]
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set text [read_log $log]
+    set patterns {{(?n)^.*Timestep too small.*$} {(?n)^\s*(Error|ERROR|Fatal)\M.*$} {(?n)^.*error:.*$}
+        {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*failed!.*$}}
+    foreach pattern $patterns {
+        foreach found [regexp -all -inline $pattern $text] {
+            puts stderr "ngspice on $name: [string trim $found]"
+            set failed 1
         }
     }
     if {$failed} {
-        return $message
-    }
-    return ""
-}
-
-proc simulate {name body} {
-    global dir
-    set start [clock milliseconds]
-    set problem [run_once $name [deck_text $name $body]]
-    if {$problem ne ""} {
-        puts stderr "ngspice on $name: $problem (see $dir/$name.log)"
+        puts stderr "ngspice on $name failed (see $log)"
         exit 1
     }
     return [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
-# A long transient of the whole converter. PSP devices in ngspice fail to converge at about one
-# comparator decision in a thousand, whatever the circuit does there, so a run that stops with
-# "Timestep too small" is repeated at a tighter tolerance. Every attempt keeps its own log.
-proc simulate_long {name body} {
+# A transient whose deck prints "reached = TIME" after its tran. The data must reach the stop
+# time, because a measure over a window past the end of the data still prints a number.
+proc simulate_transient {name stop body} {
+    set seconds [simulate $name $body]
     global dir
-    set start [clock milliseconds]
-    set attempt 0
-    foreach tolerance {2e-3 1e-3 5e-4} {
-        incr attempt
-        set run ${name}_$attempt
-        set problem [run_once $run [deck_text $run ".option reltol=$tolerance\n$body"]]
-        if {$problem eq ""} {
-            puts "${name}_attempts = $attempt"
-            puts "${name}_reltol = $tolerance"
-            puts "${name}_seconds = [expr {([clock milliseconds] - $start) / 1000.0}]"
-            return $run
-        }
-        if {![string match "Timestep too small*" $problem]} {
-            puts stderr "ngspice on $run: $problem (see $dir/$run.log)"
-            exit 1
-        }
-        puts stderr "$run ended early at a clock edge and is repeated at a tighter tolerance (see $dir/$run.log)"
+    set log [file join $dir $name.log]
+    if {![regexp {(?n)^reached = (\S+)} [read_log $log] -> reached] || ![string is double -strict $reached]} {
+        puts stderr "$name printed no end time (see $log)"
+        exit 1
     }
-    puts stderr "ngspice on $name stopped at every tolerance"
-    exit 1
+    if {$reached < $stop * (1 - 1e-9)} {
+        puts stderr "$name stopped at $reached s before its stop time $stop s (see $log)"
+        exit 1
+    }
+    puts "${name}_wall_s = $seconds"
+    return $name
 }
