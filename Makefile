@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer test signoff check dc clean
+.PHONY: all sequencer test signoff check dc crossed crossed-runs clean
 
 all: sequencer
 
@@ -21,6 +21,25 @@ check: test signoff
 # One DC conversion at the typical corner, printed as the estimator reads it
 dc: sequencer
 	$(SIGNOFF) sim signoff/tekra.toml dc --corner tt --at udc=0.45
+
+# CROSSED CORNERS
+# Each block bench at each corner of benches/crossed.toml, two simulations at a time. A run
+# that fails or stops still leaves its log, and the table records it.
+CROSSED_CORNERS = tt slow fast ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_pass_bcs ff_pass_wcs sf_cold_low fs_cold_low
+CROSSED_BENCHES = ota_loop ota_cm gmc_cm follower offset noise bias dacr
+CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
+
+crossed:
+	rm -rf build/crossed
+	$(MAKE) -j2 crossed-runs
+	tclsh flow/crossed.tcl benches/crossed.toml build/crossed doc/crossed-corners.md
+
+crossed-runs: $(CROSSED_LOGS)
+
+build/crossed/%.log:
+	@mkdir -p build/crossed
+	-/usr/bin/time -f 'cpu_s = %U %S' -o build/crossed/$*.time $(SIGNOFF) sim benches/crossed.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 --out build/crossed/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -114,6 +114,10 @@ make check
 signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and takes about
 80 minutes on 8 cores.
 
+`make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
+(process, supply, temperature and passives varied apart from each other), two simulations at a
+time and outside CI, and writes `doc/crossed-corners.md` from the logs.
+
 ## Tools
 
 - `signoff`, the project's sign-off command, is required. Its last line is the verdict, and only
