@@ -3,7 +3,7 @@
 
 # Figures shown without a row, for benches with no limit of their own
 set extras {
-    bias {ib_min_ua ib_max_ua startup_us vcm_error_mv vcm1_error_mv idd_ua}
+    bias {ib_min_ua startup_us vcm_error_mv vcm1_error_mv idd_ua}
     dacr {park_ohm}
 }
 
