@@ -1,25 +1,30 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer test signoff check dc crossed crossed-runs clean
+.PHONY: all sequencer clock test signoff check dc crossed crossed-runs clean
 
-all: sequencer
+all: sequencer clock
 
 sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.spice
 
 build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.spice: rtl/sequencer.sv flow/netlist.tcl
 	tclsh flow/netlist.tcl
 
+clock: build/bench/clock.spi
+
+build/bench/clock.spi: benches/clock.tcl
+	tclsh benches/clock.tcl $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer clock
 	$(SIGNOFF) run signoff/tekra.toml
 
 check: test signoff
 
 # One DC conversion at the typical corner, printed as the estimator reads it
-dc: sequencer
+dc: sequencer clock
 	$(SIGNOFF) sim signoff/tekra.toml dc --corner tt --at udc=0.45
 
 # CROSSED CORNERS

@@ -8,8 +8,8 @@ vbench vdd_bench 0 {vdd}
 vrefsup vdd_ref 0 {vdd}
 
 * CLOCK AND ENABLE
-* 1 ns edges behind the driver's 100 Ohm and 50 fF
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n {period/2-1n} {period})
+* 1 ns edges behind the driver's 100 Ohm and 50 fF, 250 ns period, first rising edge at 100 ns
+.include ../build/bench/clock.spi
 rclk clk_src clk 100
 cclk clk 0 50f
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
