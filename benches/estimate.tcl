@@ -42,6 +42,10 @@ set trim [numpy trim [file join $dir trim_fine.txt]]
 # AC RUNS
 # The fit stops at 50 kHz: above it the OTA and follower poles add phase that a two-state
 # model can only absorb by bending its damping terms.
+# The parked Rdac ends sit behind the 3 kOhm of the park gates, which take about 0.5 % of the
+# dac1 excitation, while in conversion they sit behind a few hundred Ohm of driver. The dac1
+# response is therefore referred to the drive left at the Rdac ends, the node at which the
+# level run measures the driver swing.
 set ac {
 .include @ROOT@/benches/fitcore.spi
 .param u_trim=@TRIM@ @DRIVE@=1
@@ -55,7 +59,9 @@ echo "operating_point x1 = $&x1 x2 = $&x2 ota_input_cm = $&vg"
 ac dec 20 500 50k
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
+let ends = (v(dp_rc) - v(dn_rc)) / 2
 wrdata @DIR@/ac_@NAME@.txt x1 x2
+wrdata @DIR@/ac_@NAME@_ends.txt ends
 .endc
 }
 foreach {name drive} {input ac_in dac1 ac_dac dac2 ac_x2} {
@@ -114,7 +120,7 @@ puts "dac1_level_v = $dac1"
 puts "dac2_level_ua = [expr {$dac2 * 1e6}]"
 
 set system [file join $dir system.json]
-puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 \
+puts [numpy fit --out $system --dac1-level=$dac1 --dac2-level=$dac2 --dac1-ends [file join $dir ac_dac1_ends.txt] \
     [file join $dir ac_input.txt] [file join $dir ac_dac1.txt] [file join $dir ac_dac2.txt]]
 
 # CONVERSION

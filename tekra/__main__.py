@@ -32,6 +32,10 @@ def fit_command(args):
         if freq is not None and not np.allclose(found, freq):
             raise ValueError(f"{path}: frequencies differ from the first AC run")
         freq, responses[name] = found, states
+    found, drive = records.ac_drive(args.dac1_ends)
+    if not np.allclose(found, freq):
+        raise ValueError(f"{args.dac1_ends}: frequencies differ from the AC runs")
+    responses["dac1"] = fit.refer(responses["dac1"], drive)
     A, columns = fit.fit(freq, responses)
     misfit = fit.residual(freq, responses, A, columns)
     A, B, Gamma = fit.system(A, columns, args.dac1_level, args.dac2_level)
@@ -66,6 +70,7 @@ def main(argv=None):
     one.set_defaults(run=trim)
     one = commands.add_parser("fit", help="A, B and Gamma from three AC runs")
     one.add_argument("ac", nargs=3, help="AC runs for the input, dac1 and dac2 excitations")
+    one.add_argument("--dac1-ends", required=True, help="AC run of half the differential drive at the Rdac ends")
     one.add_argument("--dac1-level", type=float, required=True, help="half the differential driver swing, V")
     one.add_argument("--dac2-level", type=float, required=True, help="minus half the steered current, A")
     one.add_argument("--out", required=True)

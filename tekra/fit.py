@@ -46,6 +46,23 @@ def fit(freq, responses):
     return A, columns
 
 
+def refer(states, drive):
+    """AC state responses per volt of the drive that reached the circuit.
+
+    states is (N, 2) for a unit source, and drive is the (N,) complex voltage that the
+    source left across the load it excites.
+    """
+    states = np.asarray(states, dtype=complex)
+    drive = np.asarray(drive, dtype=complex)
+    if states.ndim != 2 or states.shape[1] != 2 or drive.shape != (states.shape[0],):
+        raise ValueError("the drive must have one value per (x1, x2) pair")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(states))):
+        raise ValueError("the drive or the responses hold a value that is not finite")
+    if np.any(np.abs(drive) < 0.5) or np.any(np.abs(drive) > 2):
+        raise ValueError("the drive at the load is not near the unit source")
+    return states / drive[:, None]
+
+
 def residual(freq, responses, A, columns):
     """Largest relative misfit of the fitted model against the AC data."""
     worst = 0.0
@@ -60,7 +77,7 @@ def residual(freq, responses, A, columns):
 def system(A, columns, dac1_level, dac2_level):
     """B and Gamma from the fitted columns and the DAC levels at the operating point.
 
-    The dac1 excitation is +1 V at dp and -1 V at dn, and a decision of +1 moves each Rdac
+    The dac1 column is per +1 V at the Rdac end dp and -1 V at dn, and a decision of +1 moves each Rdac
     end by half the driver swing, so dac1_level is half of the differential swing (volts).
     The dac2 excitation is 1 A from x2n into x2p, and a decision of +1 moves half of the
     steered current out of x2p and into x2n, so dac2_level is minus half of I_dac2 (amperes).

@@ -20,6 +20,12 @@ def ac_states(path):
     return data[:, 0], np.column_stack([data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]])
 
 
+def ac_drive(path):
+    """Frequencies and the complex value of one AC vector."""
+    data = table(path, 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
 def controls(path, vdd, period, first_edge, periods):
     """The two control decisions of each period after ready, as +1 and -1.
 

@@ -70,3 +70,33 @@ def test_levels_with_wrong_sign_fail():
         fit.system(np.zeros((2, 2)), columns, 0.6, 0.5e-6)
     with pytest.raises(ValueError):
         fit.system(np.zeros((2, 2)), {"input": np.ones(2)}, 0.6, -0.5e-6)
+
+
+def test_refer_restores_the_column_behind_a_source_impedance():
+    # Rdac 630 kOhm behind 3 kOhm of park gate and 20 fF at the Rdac end
+    A = np.array([[-1.4e4, -2.8e3], [1.4e6, -4.2e3]])
+    column = np.array([-1.6e6, 0.0])
+    rdac, rpark, cend = 630e3, 3e3, 20e-15
+    load = 1 / (1 / rdac + 2j * np.pi * FREQ * cend)
+    drive = load / (load + rpark)
+    measured = responses(A, {"dac1": column})["dac1"] * drive[:, None]
+    _, raw = fit.fit(FREQ, {"dac1": measured})
+    assert raw["dac1"][0] == pytest.approx(column[0] * rdac / (rdac + rpark), rel=1e-4)
+    _, found = fit.fit(FREQ, {"dac1": fit.refer(measured, drive)})
+    assert np.allclose(found["dac1"], column, rtol=1e-6, atol=1e-3)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "zero", "scalar"])
+def test_refer_rejects_a_garbled_drive(bad):
+    states = np.ones((FREQ.size, 2), dtype=complex)
+    drive = np.full(FREQ.size, 0.995, dtype=complex)
+    if bad == "short":
+        drive = drive[:-1]
+    elif bad == "nan":
+        drive[4] = np.nan
+    elif bad == "zero":
+        drive[4] = 0
+    else:
+        drive = 0.995
+    with pytest.raises(ValueError):
+        fit.refer(states, drive)

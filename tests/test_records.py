@@ -78,23 +78,52 @@ def test_trim_without_crossing_fails(tmp_path):
     assert main(["trim", str(tmp_path / "sweep.txt")]) == 1
 
 
-def test_fit_command_scales_the_controls(tmp_path, capsys):
-    # AC data from an RC model of the plan: Rin 210 kOhm, Rdac 630 kOhm, C1 3.4 pF, C2 1 pF.
+def write_fit_runs(path):
+    """AC runs of an RC model of the plan: Rin 210 kOhm, Rdac 630 kOhm, C1 3.4 pF, C2 1 pF.
+
+    The dac1 source sits behind 3 kOhm of park gate, so only part of it reaches the Rdac ends.
+    """
     A, _, _ = matrices()
-    c1, c2, rin, rdac = 3.4e-12, 1e-12, 210e3, 630e3
+    c1, c2, rin, rdac, rpark = 3.4e-12, 1e-12, 210e3, 630e3, 3e3
     columns = {"input": np.array([1 / (rin * c1), 0.0]), "dac1": np.array([-2 / (rdac * c1), 0.0]),
                "dac2": np.array([0.0, 1 / c2])}
     freq = np.logspace(3, 5.3, 24)
+    ends = np.full(freq.size, rdac / (rdac + rpark), dtype=complex)
     paths = []
     for name, column in columns.items():
         states = np.array([np.linalg.solve(2j * np.pi * f * np.eye(2) - A, column) for f in freq])
-        path = tmp_path / f"ac_{name}.txt"
-        np.savetxt(path, np.column_stack([freq, states[:, 0].real, states[:, 0].imag, states[:, 1].real, states[:, 1].imag]))
-        paths.append(str(path))
+        if name == "dac1":
+            states *= ends[:, None]
+        paths.append(path / f"ac_{name}.txt")
+        np.savetxt(paths[-1], np.column_stack([freq, states[:, 0].real, states[:, 0].imag, states[:, 1].real, states[:, 1].imag]))
+    np.savetxt(path / "ends.txt", np.column_stack([freq, ends.real, ends.imag]))
+    return [str(item) for item in paths], str(path / "ends.txt"), rin, rdac, c2
+
+
+def test_fit_command_scales_the_controls(tmp_path, capsys):
+    paths, ends, rin, rdac, c2 = write_fit_runs(tmp_path)
     idac = 1.12e-6
-    assert main(["fit", *paths, "--dac1-level=0.6", f"--dac2-level={-idac / 2}", "--out", str(tmp_path / "s.json")]) == 0
+    assert main(["fit", *paths, "--dac1-ends", ends, "--dac1-level=0.6", f"--dac2-level={-idac / 2}",
+                 "--out", str(tmp_path / "s.json")]) == 0
     system = json.loads((tmp_path / "s.json").read_text())
     Gamma, B = np.array(system["Gamma"]), np.array(system["B"])
     assert Gamma[0, 0] / B[0, 0] == pytest.approx(-1.2 * rin / rdac, rel=1e-6)
     assert Gamma[1, 1] == pytest.approx(-idac / 2 / c2, rel=1e-6)
     assert "fit_kappa1_v = -0.4" in capsys.readouterr().out
+
+
+def test_fit_command_without_the_drive_at_the_ends_fails(tmp_path):
+    paths, ends, _, _, _ = write_fit_runs(tmp_path)
+    common = ["fit", *paths, "--dac1-level=0.6", "--dac2-level=-5.6e-7", "--out", str(tmp_path / "s.json")]
+    assert main([*common, "--dac1-ends", str(tmp_path / "missing.txt")]) == 1
+    assert main([*common, "--dac1-ends", str(CASES / "ac_garbled.txt")]) == 1
+    data = np.loadtxt(ends)
+    np.savetxt(ends, data[:-1])
+    assert main([*common, "--dac1-ends", ends]) == 1
+
+
+def test_garbled_drive_fails():
+    with pytest.raises(ValueError):
+        records.ac_drive(CASES / "ac_garbled.txt")
+    with pytest.raises(ValueError):
+        records.ac_drive(CASES / "missing.txt")
