@@ -127,7 +127,9 @@ lappend lines "Adrive \[$digital_out\] \[$analog_out\] sequencer_drive"
 foreach port $outputs {
     lappend lines "Xbuffer_$port $port ${port}_logic vdd vss $output_buffer"
 }
-lappend lines ".model sequencer_sense adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)"
+# One threshold at mid-supply. Between two thresholds the bridge outputs an unknown level, and
+# in Verilog both 0 to x and x to 1 are rising edges, so the RTL would count every edge twice.
+lappend lines ".model sequencer_sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)"
 # ngspice lowers the case of sim_args, so the path is given from the project root, where the
 # benches start ngspice.
 lappend lines ".model sequencer_rtl d_cosim(simulation=\"ivlng\" sim_args=\[\"build/sequencer/sequencer_cosim.vvp\"\])"
