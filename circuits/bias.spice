@@ -22,16 +22,11 @@ XMsf ib_sf pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XMdac ib_dac pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2 uA, one diode finger
 
 * COMMON-MODE DIVIDER
-* Eight 105 kOhm units, 1.4 uA at 1.2 V: vcm1 taps five units up, vcm four.
+* Eight 105 kOhm segments, 1.4 uA at 1.2 V: vcm1 taps five segments up, vcm four.
 XMdt dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 kOhm against 840 kOhm, opens the divider in power-down
 XMdb dbot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches the top switch resistance so the taps stay centred
-XRd1 dtop d1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, as in int1_rc
-XRd2 d1 d2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
-XRd3 d2 vcm1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
-XRd4 vcm1 vcm vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
-XRd5 vcm d5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
-XRd6 d5 d6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
-XRd7 d6 d7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
-XRd8 d7 dbot vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit
+XRdt dtop vcm1 vss rppd w=0.5u l=206.2u b=2  $ three 105 kOhm segments above vcm1
+XRdm vcm1 vcm vss rppd w=0.5u l=206.5u b=0  $ one 105 kOhm unit between the taps
+XRdb vcm dbot vss rppd w=0.5u l=206.16u b=3  $ four 105 kOhm segments below vcm
 
 .ends bias

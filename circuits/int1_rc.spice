@@ -31,46 +31,10 @@ XRdacn5 dacn4 dacn5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
 XRdacn6 dacn5 vgp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
 
 * T-NETWORK
-XRtap1 tp tap1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap2 tap1 tap2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap3 tap2 tap3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap4 tap3 tap4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap5 tap4 tap5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap6 tap5 tap6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap7 tap6 tap7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap8 tap7 tap8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap9 tap8 tap9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtap10 tap9 tnp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtbp1 tnp tbp1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp2 tbp1 tbp2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp3 tbp2 tbp3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp4 tbp3 tbp4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp5 tbp4 tbp5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp6 tbp5 tbp6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp7 tbp6 tbp7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp8 tbp7 tbp8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp9 tbp8 tbp9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbp10 tbp9 vgn vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtan1 tn tan1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan2 tan1 tan2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan3 tan2 tan3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan4 tan3 tan4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan5 tan4 tan5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan6 tan5 tan6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan7 tan6 tan7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan8 tan7 tan8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan9 tan8 tan9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtan10 tan9 tnn vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm series arm
-XRtbn1 tnn tbn1 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn2 tbn1 tbn2 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn3 tbn2 tbn3 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn4 tbn3 tbn4 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn5 tbn4 tbn5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn6 tbn5 tbn6 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn7 tbn6 tbn7 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn8 tbn7 tbn8 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn9 tbn8 tbn9 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
-XRtbn10 tbn9 vgp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, 1.05 MOhm arm into the virtual ground
+XRtap tp tnp vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm series arm, ten segments of one serpentine
+XRtbp tnp vgn vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm arm into the virtual ground
+XRtan tn tnn vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm series arm, ten segments of one serpentine
+XRtbn tnn vgp vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm arm into the virtual ground
 XRshunt tnp tnn vss rppd w=0.5u l=49.5u b=0  $ 25 kOhm shunt sets alpha = -2e-3 at a follower gain of 0.85
 
 * RESET

@@ -52,19 +52,13 @@ XMcy cmy cmy scy vdd sg13_lv_pmos w=22u l=1u ng=1 ad=7.48p as=7.48p pd=44.68u ps
 * LOAD DEGENERATION
 * Source resistors lower the loads' effective gm and with it their flicker noise
 * at the pair's input. Each diode sees the resistance of the devices it feeds.
-XRdb1 vdd db1 vss rppd w=1u l=77u b=0  $ 20 kOhm unit
-XRdb2 db1 db2 vss rppd w=1u l=77u b=0  $ 20 kOhm unit
-XRdb3 db2 sdb vss rppd w=1u l=77u b=0  $ 60 kOhm for the 2 uA diode, three load resistors
+XRdb vdd sdb vss rppd w=1u l=76.34u b=2  $ 60 kOhm for the 2 uA diode, three load resistors in series
 XRlp vdd slp vss rppd w=1u l=77u b=0  $ 20 kOhm, 0.12 V at 6 uA
 XRln vdd sln vss rppd w=1u l=77u b=0  $ matches XRlp
-XRfp1 vdd fp1 vss rppd w=1u l=77u b=0  $ 20 kOhm unit
-XRfp2 fp1 sfp vss rppd w=1u l=77u b=0  $ 40 kOhm in all, 80 mV at 2 uA
-XRfn1 vdd fn1 vss rppd w=1u l=77u b=0  $ matches XRfp1
-XRfn2 fn1 sfn vss rppd w=1u l=77u b=0  $ matches XRfp2
-XRcx1 vdd cx1 vss rppd w=1u l=70u b=0  $ 18 kOhm unit, scaled with XMcx
-XRcx2 cx1 scx vss rppd w=1u l=70u b=0  $ 36 kOhm in all, scaled with XMcx
-XRcy1 vdd cy1 vss rppd w=1u l=70u b=0  $ matches XRcx1
-XRcy2 cy1 scy vss rppd w=1u l=70u b=0  $ matches XRcx2
+XRfp vdd sfp vss rppd w=1u l=76.5u b=1  $ 40 kOhm, 80 mV at 2 uA
+XRfn vdd sfn vss rppd w=1u l=76.5u b=1  $ matches XRfp
+XRcx vdd scx vss rppd w=1u l=69.5u b=1  $ 36 kOhm, scaled with XMcx
+XRcy vdd scy vss rppd w=1u l=69.5u b=1  $ matches XRcx
 
 * LOAD GATE BOOST
 * pb is left free in power-down and pulled down hard at enable until a small
