@@ -1,47 +1,70 @@
-# Whole circuit: timestep too small at clock edges (worked around)
+# Whole circuit: timestep too small at clock edges (fixed)
 
 ## What failed
 
-Transients stopped with "Timestep too small" at a rising or falling clock edge:
-
-- the comparator offset bench lost one or two of 16 samples at the fast corner, on the clock gate
-  of the comparator of that time;
-- the wake-up bench stopped inside the bench's own clock buffer (sg13g2_buf_4), and after that
-  buffer was replaced by a resistor, on the bare clk pin;
-- at 0.9 full scale, every 600-period run at reltol 2e-3 stopped somewhere in the 150 us
-  (ten runs of the control bench over tt, slow and fast and four mismatch samples), mostly
-  with "cause unrecorded", at a rising clock edge.
+Long transients of the whole converter stopped with "Timestep too small" at the start of a
+rising clock edge, with "cause unrecorded" when the sequencer ran in d_cosim and "trouble with
+node clk" with its gate-level netlist. The control bench at slow with the 20 kHz input stopped at
+13.35 us (d_cosim) and 8.6 us (gate level), both exactly at an edge. At reltol 1e-3 the
+gate-level sequencer also changed state at the first time point after some clock edges, with no
+message at all. Earlier runs repeated a stopped run at tighter tolerances, which made some runs
+finish and hid the cause.
 
 ## Cause
 
-The PSP devices in ngspice fail to converge, or give a truncation error that does not shrink
-with the step, at about one comparator decision in a thousand. A run of 600 periods has 1200
-decisions. The stop moves to another edge with any small change of the circuit or the
-tolerances, so we found no single node or device behind it.
+We rebuilt ngspice 45 from its public sources with the same options as the installed one
+(XSPICE, OSDI, predictor) and a few lines that print every rejected step, the node that failed
+the convergence test and the largest Newton update. The rebuilt program stops at the same times
+on the same decks. It is a diagnostic only and is not part of the project. Three things combine.
 
-Tried on the control bench at tt and slow, each to 24 us, 45 us or the full 156 us:
+1. The PULSE source sets one breakpoint at a time. At an edge it folds the time into the period
+   with `floor((t - td)/per)`, and at some edges the quotient rounds just below an integer. The
+   source then takes the start of the edge for the end of the last period and asks for the start
+   again, so the end of the rise never enters the breakpoint list. ngspice limits the first step
+   after a breakpoint to a tenth of the gap to the next one, and with that gap missing the step
+   was 2 ns (a tenth of tmax) in both stopped runs above. Printed at 8.6 us: the next breakpoints
+   were 8.6 us and the end of the run, not 8.601 us.
+2. A 2 ns step spans the whole rise, the comparator decision and the SR latch. The PSP model
+   compiled for OSDI has no voltage limiting, and OSDI devices start Newton from the last
+   solution, not from the predictor. The updates grew from 98 V on the comparator's set node to
+   1e81 V within 17 iterations and then became NaN.
+3. When a step is rejected, OSDI devices start the next attempt from the last iterate. After a
+   NaN every retry is NaN as well, whatever its step, and the step is cut down to the minimum.
+   The node in the message is only the last one that failed before the NaN.
 
-| Change | Result |
-|---|---|
-| itl4 = 100 | no change: the same stop at the same time |
-| reltol 1e-3 | three of four failing runs went through, one stopped at 31 us |
-| gmin = 1e-10 | two of four went through |
-| method = trap | stopped on clk at 17 us |
-| vntol 1e-5, abstol 1e-11 | stopped earlier |
-| 2 fF on every inner node of the comparator | three of five went through to 45 us |
+The same divergence also occurs without a missing breakpoint, more rarely. The gate-level
+sequencer alone at reltol 1e-3 stopped 0.3 ns into an edge after a 0.25 ns step, with the update
+first running away on a floating node inside a flip-flop, and the whole circuit at slow stopped
+0.68 ns into an edge after a 0.27 ns step, starting at the comparator's buffer foot. These steps
+are set by the truncation error, which for the femtofarad nodes of the latches is governed by
+chgtol (1e-14 C by default, about ten times their charge), so the latches do not limit the step.
+The state changes at loose tolerance come from the same large steps: Newton at such a step can
+land on either stable state of a latch.
 
-A looser charge tolerance (chgtol) moved the comparator offset, so it was not tried further.
+| Deck | Setting | Result |
+|---|---|---|
+| sequencer alone, tt, reltol 1e-3 | PULSE clock | stops at 4.1003 us (0.25 ns step, no missing breakpoint) |
+| sequencer alone, tt, reltol 1e-3 and 1e-4 | PWL clock | runs its 14 us |
+| control, slow, 20 kHz, d_cosim, 40 us | PULSE clock, chgtol 1e-16 or trtol 1 | stops at 12.85 us and 13.35 us (missing breakpoint) |
+| control, slow, 20 kHz, d_cosim, 40 us | PULSE clock, tmax 2 ns | runs, 646 CPU-s |
+| control, slow, 20 kHz, d_cosim, 40 us | PWL clock | runs, 549 CPU-s |
+| control, slow, 20 kHz, gate level, 40 us | PULSE clock | stops at 8.6 us (missing breakpoint) |
+| control, slow, 20 kHz, gate level, 40 us | PWL clock | stops at 5.60068 us (0.27 ns step) |
+
+The d_cosim runs also raised ready too early: the adc_bridge gave an unknown level between its
+two thresholds, and Verilog takes both 0 to x and x to 1 as rising edges. The first run above
+with the PWL clock peaked at 0.375 V because ready came before the states had settled, against
+0.173 V with one threshold.
 
 ## Fix
 
-- Every node has a 1 TOhm shunt (`rshunt=1e12` in the sign-off options). All 16 fast offset
-  samples then ran, with the figures of the samples that had run before.
-- The bench drives clk and en through 100 Ohm and 50 fF, as a real driver would.
-- The long transients (control, dc, halfscale) run as command benches. A run that stops with
-  "Timestep too small" is repeated at reltol 1e-3 and then 5e-4. Each attempt keeps its own log,
-  and the bench prints how many attempts it took. Any other ngspice error ends the bench. The
-  line that announces a repeat must not quote ngspice's message, because the sign-off voids a
-  command whose output holds it; the message stays in the attempt's log.
+- The bench clock is a PWL source with every corner written out (benches/clock.tcl writes it at
+  build). A PWL source finds its next corner without folding, so every edge has its breakpoints.
+  The clock still reaches the pin through 100 Ohm and 50 fF.
+- The adc_bridge in front of the cosimulated sequencer has one threshold at mid-supply.
+- Every long run is a single attempt at the sign-off tolerances, and a run whose data end before
+  its stop time fails. Nothing is repeated and ngspice's messages go to the log unchanged.
 
-The shorter decks (converting, wakeup, powerdown) keep the sign-off tolerance of 1e-4 and have
-no repeat.
+Item 2 and 3 are in the simulator and cannot be mended here, so the benches must keep steps
+small wherever a latch regenerates. See the tolerance study for the settings that the long
+benches use.
