@@ -10,8 +10,10 @@ Isf vdd ibs 2u
 Vcm vcm 0 {vcm}
 Vcm1 vcm1 0 {vcm1}
 Vdiff diff 0 0
-Ep x2p vcm1 diff 0 0.5
-En x2n vcm1 diff 0 -0.5
+Ep x2p_src vcm1 diff 0 0.5
+En x2n_src vcm1 diff 0 -0.5
+Rsp x2p_src x2p 10k     $ gmc output
+Rsn x2n_src x2n 10k
 
 * DUT
 Xsf vdd 0 x2p x2n tp tn ibs en sfbuf
