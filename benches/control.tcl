@@ -21,14 +21,16 @@ let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
 let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran x1_peak max x1 from=$&from to=$&to
 meas tran x2_peak max x2 from=$&from to=$&to
-echo "peaks $&x1_peak $&x2_peak"
+echo "peaks $&x1_peak $&x2_peak ready $&tready"
 .endc
 }]
 
 # One figure for each integrator
-if {![regexp {peaks (\S+) (\S+)} [read_log [file join $dir $run.log]] -> x1 x2]} {
+if {![regexp {peaks (\S+) (\S+) ready (\S+)} [read_log [file join $dir $run.log]] -> x1 x2 ready]} {
     puts stderr "the control run printed no state peaks (see $dir/$run.log)"
     exit 1
 }
+# The cosimulated sequencer must raise ready as late as the gate-level one, 15 cycles after en.
+puts "ready_us = [expr {($ready - 0.5e-6) * 1e6}]"
 puts "state_peak_v = $x1"
 puts "state_peak_v = $x2"

@@ -13,6 +13,13 @@ tran 5n 5u 0 20n
 let idd_total = -i(vsup) + i(viref)
 meas tran idd avg idd_total from=2u to=5u
 let idd_ua = idd * 1e6
-echo "idd_ua = $&idd_ua"
+* A run stopped early still measures over the data it has, so its figure is failed instead.
+let reached = time[length(time)-1]
+echo "reached = $&reached"
+if reached < 5u*0.999999
+  echo "idd_ua = failed"
+else
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 .end
