@@ -30,7 +30,7 @@ if {![regexp {peaks (\S+) (\S+) ready (\S+)} [read_log [file join $dir $run.log]
     puts stderr "the control run printed no state peaks (see $dir/$run.log)"
     exit 1
 }
-# The cosimulated sequencer must raise ready as late as the gate-level one, 15 cycles after en.
+# The cosimulated sequencer must raise ready when the gate-level one does (wakeup bench).
 puts "ready_us = [expr {($ready - 0.5e-6) * 1e6}]"
 puts "state_peak_v = $x1"
 puts "state_peak_v = $x2"
