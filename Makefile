@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer clock test signoff check dc crossed crossed-runs clean
+.PHONY: all sequencer clock test signoff check dc crossed crossed-runs tolerance clean
 
 all: sequencer clock
 
@@ -44,6 +44,24 @@ crossed-runs: $(CROSSED_LOGS)
 build/crossed/%.log:
 	@mkdir -p build/crossed
 	-/usr/bin/time -f 'cpu_s = %U %S' -o build/crossed/$*.time $(SIGNOFF) sim benches/crossed.toml $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 --out build/crossed/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	mv $@.part $@
+
+# TOLERANCE STUDY
+# The long benches at tt, at the sign-off tolerances (tekra) and at half reltol and trtol
+# (tolerance, from benches/tolerance.toml). The table is kept in doc/tolerance-study.md.
+TOLERANCE_LOGS = $(foreach config,tekra tolerance,build/tolerance/control.$(config).log build/tolerance/dc.$(config).log build/tolerance/halfscale.$(config).log)
+TOLERANCE_AT_control = --at fin=0
+TOLERANCE_AT_dc = --at udc=-0.9
+
+tolerance: sequencer clock
+	$(MAKE) -j6 $(TOLERANCE_LOGS)
+	tail -n 4 $(TOLERANCE_LOGS)
+
+build/tolerance/%.log:
+	@mkdir -p build/tolerance
+	-$(SIGNOFF) sim $(if $(filter tekra,$(subst .,,$(suffix $*))),signoff/tekra.toml,benches/tolerance.toml) \
+	    $(basename $*) --corner tt $(TOLERANCE_AT_$(basename $*)) --samples 0 --out build/tolerance/$* > $@.part 2>&1; \
+	    echo "exit = $$?" >> $@.part
 	mv $@.part $@
 
 clean:

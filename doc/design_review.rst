@@ -136,3 +136,104 @@ Second reading
      - The Wiener corner is 60 kHz, and the band is limited afterwards by the averaging of the
        DC benches or the FFT of the SNDR bench.
      - ``tests/test_estimator.py`` (gain at DC, 3, 12 and 20 kHz at tt and fast)
+
+Third reading
+-------------
+
+A clean-clone sign-off of the first transistor converter was read against the long transients
+that stopped or could not be trusted. Rows 16 to 25 are its measurements, and rows 26 and 27 come
+from a reading of the next pieces of work against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Eight of the 20 long runs stopped with "Timestep too small" at every tolerance, each
+       within 1 ns after the start of a rising clock edge.
+     - high
+     - The PULSE clock dropped the breakpoint at the end of some rising edges, so the first
+       step spanned the edge and the comparator decision, Newton diverged on the PSP devices
+       and the NaN was carried into every retry. The bench clock is a PWL source with every
+       corner listed, and each long run is a single attempt.
+     - Every long run in CI (control, dc, halfscale); ``doc/failures/simulation-timestep.md``
+   * - 17
+     - At reltol 1e-3 the gate-level sequencer changed state at the first time point after a
+       clock edge, with en held high, and gave no message.
+     - high
+     - The same large steps across a latch. Every run keeps the sign-off tolerance, and
+       chgtol lies below the charge of a latch node so that the truncation error limits the
+       step while a latch regenerates.
+     - ``wakeup``, ``converting`` and ``powerdown`` on the gate-level netlist;
+       ``doc/tolerance-study.md``
+   * - 18
+     - A measure over a window past the end of the data still prints a number, so a stopped
+       run gave a supply current.
+     - high
+     - Every transient prints the time it reached. A command bench fails and a plain deck
+       prints its figure as failed when the data end before the stop time.
+     - ``benches/simulate.tcl``, ``converting``, ``powerdown``, ``wakeup``
+   * - 19
+     - The DC errors grew with the input, about 0.5 % of the reading (0.473 % of full scale at
+       -0.9 full scale).
+     - high
+     - The fit's dac1 excitation worked against 3 kOhm of park gates. The dac1 response is
+       referred to the drive left at the Rdac ends.
+     - ``dc_recovery``, ``conversion``; ``tests/test_fit.py``
+   * - 20
+     - The gate-level sequencer doubled the CPU time of a whole-circuit run, and one rppd costs
+       as much as one PSP device.
+     - medium
+     - Long runs keep the sequencer's RTL in d_cosim behind the kit's output buffers. The
+       T-network arms, the divider and the OTA degeneration are serpentine resistors, 38
+       rppd instances instead of 85.
+     - CPU table of the closing note; ``ci-time`` in ``signoff/pending`` when over 60 minutes
+   * - 21
+     - At the fast corner and plus full scale, ready came 539 ns before the states and common
+       modes had settled.
+     - high
+     - See the wake-up note in ``doc/failures``.
+     - ``wakeup_valid`` at every corner, both polarities
+   * - 22
+     - comp_en rose one clock-to-output delay after the rising edge, inside the evaluation
+       phase, while rst still shorted the states, and park fell at the same instant.
+     - medium
+     - comp_en, park and rst are launched on the falling edge, in the precharge phase.
+     - ``wakeup`` at every corner
+   * - 23
+     - At the sign-off tolerance the d_cosim runs still stopped (slow with the 20 kHz input at
+       18.1 us, mismatch sample 4 at 16.85 us).
+     - high
+     - Row 16: the stops were at edges whose end breakpoint the PULSE clock had dropped.
+     - ``effective_control`` and ``effective_control_mismatch``
+   * - 24
+     - The d_cosim sequencer raised ready 2.1 to 2.6 us after en instead of 3.85 us, because
+       the adc_bridge's unknown level between its thresholds made Verilog count every edge
+       twice.
+     - high
+     - The adc_bridge has one threshold at mid-supply.
+     - ``control`` prints ``ready_us`` beside ``wakeup``'s
+   * - 25
+     - Timed sources in place of the sequencer made three stopped runs finish, so the logic
+       looked like the cause.
+     - medium
+     - The logic only moved the step sequence. The cause is row 16, and every sign-off run keeps
+       the sequencer's logic and the kit's output buffers.
+     - ``doc/failures/simulation-timestep.md``
+   * - 26
+     - 20 long runs at the sign-off tolerance need about 6 CPU-hours, over the CI aim.
+     - high
+     - The rate is measured per bench and CI is kept under 90 minutes, with ``ci-time`` listed
+       when over 60.
+     - CPU table of the closing note
+   * - 27
+     - The lock gained the limits of ota and int1_rc, and the lock check fails until the project
+       holds equal copies.
+     - medium
+     - Both are copied, unused until the layout.
+     - The sign-off's lock check
