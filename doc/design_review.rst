@@ -75,7 +75,9 @@ First reading
        the states are inside the bound.
      - medium
      - gmc shorts x2 in reset, park drops with comp_en, and ready follows rst by 6 cycles
-       (15 cycles in all).
+       (15.5 cycles in all). comp_en, park, rst and ready are launched on the falling clock
+       edge, in the comparators' precharge phase, so the first evaluation after comp_en is a
+       whole one.
      - ``wakeup_valid`` at every corner
    * - 9
      - A transistor sequencer makes each long run about 11 CPU-minutes, and CI about 45 minutes.

@@ -10,6 +10,8 @@ hierarchy -check -top sequencer
 # SYNTHESIS
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty -dont_use *sdf* -dont_use *dll*
+# dfflibmap gives each falling-edge flop its own clock inverter
+opt_merge
 abc -liberty $liberty -dont_use *sdf* -dont_use *dll* -dont_use *lgcp* -dont_use *sighold* -dont_use *antenna* -dont_use *fill* -dont_use *decap* -dont_use *slgcp*
 opt_clean -purge
 

@@ -21,6 +21,9 @@ module sequencer (
   logic gated_clk;
   logic [1:0] synchronizer;
   logic [3:0] count;
+  logic starting;
+  logic releasing;
+  logic finishing;
   logic comparing;
   logic released;
   logic valid;
@@ -30,20 +33,36 @@ module sequencer (
   // synchronizer absorbs a short gated_clk pulse when en rises while clk is high.
   assign gated_clk = clk & en;
 
-  // SEQUENCE
+  // COUNT
   always_ff @(posedge gated_clk or negedge en) begin
     if (!en) begin
       synchronizer <= '0;
       count <= '0;
+      starting <= 1'b0;
+      releasing <= 1'b0;
+      finishing <= 1'b0;
+    end else begin
+      synchronizer <= {synchronizer[0], 1'b1};
+      if (synchronizer[1] && !finishing) count <= count + 4'd1;
+      if (synchronizer[1] && count == START) starting <= 1'b1;
+      if (synchronizer[1] && count == RELEASE) releasing <= 1'b1;
+      if (synchronizer[1] && count == READY) finishing <= 1'b1;
+    end
+  end
+
+  // LAUNCH
+  // The comparators evaluate while clk is high. The outputs are launched half a period after
+  // the count, on the falling edge, so comp_en, park and rst change in the precharge phase and
+  // the first evaluation after comp_en is a whole one.
+  always_ff @(negedge gated_clk or negedge en) begin
+    if (!en) begin
       comparing <= 1'b0;
       released <= 1'b0;
       valid <= 1'b0;
     end else begin
-      synchronizer <= {synchronizer[0], 1'b1};
-      if (synchronizer[1] && !valid) count <= count + 4'd1;
-      if (synchronizer[1] && count == START) comparing <= 1'b1;
-      if (synchronizer[1] && count == RELEASE) released <= 1'b1;
-      if (synchronizer[1] && count == READY) valid <= 1'b1;
+      comparing <= starting;
+      released <= releasing;
+      valid <= finishing;
     end
   end
 

@@ -1,0 +1,26 @@
+# vcm1 follows the gmc cascode sources in conversion (open)
+
+## What fails
+
+At the fast corner and minus full scale, wakeup_valid reads 645.6 ns (limit 0). The late check is vcm1, and vcm with it, not the states or the x1 and x2 common modes. Both leave their 10 mV band around the final value in bursts during conversion, long after the start-up has settled.
+
+| Window after en (fast, -0.9333 FS) | vcm1 off its final value | vcm off its final value |
+|---|---|---|
+| 1.85 to 2.10 us (start-up, before comp_en) | +47 to +71 mV | +60 to +90 mV |
+| 3.10 to 3.35 us | -14.1 to +4.3 mV | -10.6 to +2.6 mV |
+| 3.35 to 4.35 us | -8.9 to +2.4 mV | -6.6 to +1.3 mV |
+| 4.60 to 4.85 us | -13.2 to +3.8 mV | -9.9 to +2.3 mV |
+| 4.85 to 5.35 us | -5.1 to +1.4 mV | -4.0 to +0.5 mV |
+
+vcm1 is last out of its band 4.62 us after en, and ready comes at 3.975 us. At plus full scale the bursts stay inside the band at fast (vcm1 settled 2.33 us after en), and at tt and slow both polarities pass. The figures come from the schematic, from `signoff sim signoff/tekra.toml wakeup --corner fast` and from the same deck rerun at minus full scale with every node saved.
+
+## Cause
+
+vcm1 is a divider tap of about 200 kOhm with no decoupling, and it drives the gates of the gmc cascodes XMc1 and XMc2 (48 um by 4 um each, together a few picofarads of gate capacitance). In conversion vcm1 tracks the mean of their sources d1 and d2 with a correlation of 0.986 and a ratio of 1.04 after 2.5 us, and that mean moves by about 19 mV with the states of the loop. The divider restores vcm1 with a time constant of the order of half a microsecond, longer than one excursion, so the bursts repeat with the loop's cycle at full scale and do not settle. vcm rides with vcm1 through the divider.
+
+A longer wait before ready would not help, because the bursts recur about every 1.5 us after ready.
+
+## Next steps
+
+- Give the gmc cascode gates their own bias, for example a diode-connected replica at the cascode's current density, so that vcm1 carries only the CMFB reference gates.
+- Or decouple vcm1 with a MIM capacitor several times the cascode gate capacitance, and recheck the start-up settling of vcm and vcm1 and the gmc_cm phase margin.
