@@ -23,3 +23,5 @@ The first evaluation with comp_en high is now a whole one. It still sees x1 and 
 Figures are from the schematic, `signoff sim signoff/tekra.toml wakeup --corner tt` (and slow, fast), both polarities alike. At fast the flops switch before the 1 ns clk fall has ended, with the comparator tail already below threshold.
 
 The worst phase of en against clk adds up to one period, which gives 4.13 us from en to ready, so three more cycles of CONTROL would still meet 5 us and a fourth would not.
+
+The three added flops raise the power-down current at fast from 0.599 uA to 0.638 uA (limit 1 uA, `signoff sim signoff/tekra.toml powerdown --corner fast`). The supply current converting at tt reads 114.2 uA (limit 250 uA, `signoff sim signoff/tekra.toml converting --corner tt`).

@@ -20,7 +20,9 @@ vcm1 is a divider tap of about 200 kOhm with no decoupling, and it drives the ga
 
 A longer wait before ready would not help, because the bursts recur about every 1.5 us after ready.
 
+To confirm the path we reran the same deck at fast and minus full scale in a scratch copy with a 80 um by 80 um cap_cmim (about 10 pF) from vcm1 to vss. The bursts were gone, but vcm1 then recovered from its start-up excursion with a time constant of about 1 us. It was still 15.5 to 9.5 mV low 3.6 to 4.1 us after en and left its band for the last time 4.04 us after en, later than ready. A decoupling capacitor alone therefore moves the failure into the start-up.
+
 ## Next steps
 
 - Give the gmc cascode gates their own bias, for example a diode-connected replica at the cascode's current density, so that vcm1 carries only the CMFB reference gates.
-- Or decouple vcm1 with a MIM capacitor several times the cascode gate capacitance, and recheck the start-up settling of vcm and vcm1 and the gmc_cm phase margin.
+- Or decouple vcm1 and precharge it at enable from a low-impedance path that opens before comp_en, then recheck the start-up of vcm and vcm1 and the gmc_cm phase margin.
