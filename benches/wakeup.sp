@@ -13,12 +13,18 @@ foreach level 0.9333 -0.9333
   alterparam udc = $level
   reset
   tran 5n 6u 0 20n
+  let reached = time[length(time)-1]
+  echo "reached = $&reached"
   meas tran vsupply avg v(vdd) from=0 to=100n
   let half = vsupply / 2
   meas tran ten when v(en)=$&half rise=1
   meas tran tready when v(ready)=$&half rise=1
   let ready_us = (tready - ten) * 1e6
-  echo "ready_us = $&ready_us"
+  if reached < 6u*0.999999
+    echo "ready_us = failed"
+  else
+    echo "ready_us = $&ready_us"
+  end
 
   * comparator enable and reset release, with the clock level at each
   meas tran clk_at_comp_en find v(clk) when v(xdut.comp_en)=$&half rise=1
@@ -64,7 +70,11 @@ foreach level 0.9333 -0.9333
   end
   let early = late - tready
   let early_ready_ns = (early gt 0) * early * 1e9 + 0
-  echo "early_ready_ns = $&early_ready_ns"
+  if reached < 6u*0.999999
+    echo "early_ready_ns = failed"
+  else
+    echo "early_ready_ns = $&early_ready_ns"
+  end
 end
 .endc
 .end
