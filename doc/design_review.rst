@@ -199,7 +199,8 @@ from a reading of the next pieces of work against the plan.
      - At the fast corner and plus full scale, ready came 539 ns before the states and common
        modes had settled.
      - high
-     - See the wake-up note in ``doc/failures``.
+     - The late check was vcm1, which carries the gmc cascode gates and followed their sources
+       in bursts of 14 mV. The divider is four times lower in impedance (about 50 kOhm at vcm1).
      - ``wakeup_valid`` at every corner, both polarities
    * - 22
      - comp_en rose one clock-to-output delay after the rising edge, inside the evaluation

@@ -1,4 +1,4 @@
-# vcm1 follows the gmc cascode sources in conversion (open)
+# vcm1 follows the gmc cascode sources in conversion (fixed)
 
 ## What fails
 
@@ -22,7 +22,14 @@ A longer wait before ready would not help, because the bursts recur about every 
 
 To confirm the path we reran the same deck at fast and minus full scale in a scratch copy with a 80 um by 80 um cap_cmim (about 10 pF) from vcm1 to vss. The bursts were gone, but vcm1 then recovered from its start-up excursion with a time constant of about 1 us. It was still 15.5 to 9.5 mV low 3.6 to 4.1 us after en and left its band for the last time 4.04 us after en, later than ready. A decoupling capacitor alone therefore moves the failure into the start-up.
 
-## Next steps
+## Fix
 
-- Give the gmc cascode gates their own bias, for example a diode-connected replica at the cascode's current density, so that vcm1 carries only the CMFB reference gates.
-- Or decouple vcm1 and precharge it at enable from a low-impedance path that opens before comp_en, then recheck the start-up of vcm and vcm1 and the gmc_cm phase margin.
+The divider that sets vcm and vcm1 now has 26 kOhm segments (rppd 2 um wide) instead of 105 kOhm,
+so vcm1 sees about 50 kOhm instead of 200 kOhm, and its time constant with the cascode gates
+falls by four. The divider draws 5.5 uA at 1.2 V instead of 1.4 uA, and its power-down switches
+are twice as wide to keep their share of the divider. A separate bias for the cascode gates was
+the other option, and it stays open if the margin is needed later.
+
+With the change, `signoff sim signoff/tekra.toml wakeup --corner fast` reads early_ready_ns 0 at
+both polarities, with vcm last out of its band 2.23 us after en and ready at 3.975 us. The
+power-down current at fast is 0.652 uA (0.638 uA before the change).
