@@ -168,9 +168,9 @@ from a reading of the next pieces of work against the plan.
      - At reltol 1e-3 the gate-level sequencer changed state at the first time point after a
        clock edge, with en held high, and gave no message.
      - high
-     - The same large steps across a latch. Every run keeps the sign-off tolerance, and
-       chgtol lies below the charge of a latch node so that the truncation error limits the
-       step while a latch regenerates.
+     - Steps that span a latch's regeneration let Newton land on either stable state, and the
+       dropped breakpoints of row 16 made the largest of them. Every run keeps the sign-off
+       tolerance, reltol 1e-4, and none is repeated at a looser one.
      - ``wakeup``, ``converting`` and ``powerdown`` on the gate-level netlist;
        ``doc/tolerance-study.md``
    * - 18

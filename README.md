@@ -93,7 +93,7 @@ agreement) and the sequencer's bench and flow are not built yet.
 | kappa1, kappa2 | -0.40 V, -0.40 V | vdd Rin/Rdac, I_dac2/Gm2 |
 | alpha | -2e-3 | NMOS followers and the rppd T-network |
 | Estimator | Wiener FIR, 60 kHz corner, 128 taps each side, unity gain at DC | `tekra/estimator.py` |
-| Wake-up | 15 clock cycles from the synchronized en | `rtl/sequencer.sv` |
+| Wake-up | 15.5 clock cycles from the synchronized en, outputs launched on the falling edge | `rtl/sequencer.sv` |
 
 The design values are targets. The AC fit of the schematic at tt (bench dc, same run as the
 results) gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.402 V, kappa2 -0.409 V and alpha
@@ -117,6 +117,14 @@ signoff/tekra.toml`. A whole sign-off simulates the converter at three corners a
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
 (process, supply, temperature and passives varied apart from each other), two simulations at a
 time and outside CI, and writes `doc/crossed-corners.md` from the logs.
+
+`make tolerance` runs the long benches at tt at the sign-off tolerances and at half reltol and
+trtol (`benches/tolerance.toml`), also outside CI. `doc/tolerance-study.md` keeps the table.
+
+The bench clock is a PWL source with every corner written out, which `make clock`
+(`benches/clock.tcl`) writes to `build/bench/clock.spi`. A periodic PULSE source in ngspice 45
+can drop the breakpoint at the end of a rising edge, and the whole-circuit runs then stop (see
+`doc/failures/simulation-timestep.md`).
 
 ## Tools
 

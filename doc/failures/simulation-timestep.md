@@ -50,6 +50,9 @@ land on either stable state of a latch.
 | control, slow, 20 kHz, d_cosim, 40 us | PWL clock | runs, 549 CPU-s |
 | control, slow, 20 kHz, gate level, 40 us | PULSE clock | stops at 8.6 us (missing breakpoint) |
 | control, slow, 20 kHz, gate level, 40 us | PWL clock | stops at 5.60068 us (0.27 ns step) |
+| control, slow, 20 kHz, gate level, 40 us | PWL clock, chgtol 1e-16 | runs, 2340 CPU-s |
+| control, tt, 0.9 FS DC, d_cosim, 156 us | PWL clock | runs, 1586 CPU-s |
+| control, tt, 0.9 FS DC, d_cosim, 156 us | PWL clock, chgtol 1e-16 | more than 2169 CPU-s (stopped by hand) |
 
 The d_cosim runs also raised ready too early: the adc_bridge gave an unknown level between its
 two thresholds, and Verilog takes both 0 to x and x to 1 as rising edges. The first run above
@@ -65,6 +68,11 @@ with the PWL clock peaked at 0.375 V because ready came before the states had se
 - Every long run is a single attempt at the sign-off tolerances, and a run whose data end before
   its stop time fails. Nothing is repeated and ngspice's messages go to the log unchanged.
 
-Item 2 and 3 are in the simulator and cannot be mended here, so the benches must keep steps
-small wherever a latch regenerates. See the tolerance study for the settings that the long
-benches use.
+Items 2 and 3 are in the simulator and cannot be mended here, so a diverged Newton step can still
+stop a run. With the PWL clock no d_cosim run has stopped at the sign-off tolerance (reltol 1e-4,
+trtol 7), and the gate-level sequencer stops rarely enough for the short benches (wakeup,
+converting, powerdown), which ran at every corner. A chgtol of 1e-16, below the charge of a latch
+node, made the gate-level run at slow finish, but it costs about 40 % more CPU time in the long
+runs, so the sign-off keeps the default and the tolerance study checks the figures against a run
+with it. Long runs keep the sequencer in d_cosim, since the gate-level netlist doubles their
+cost.
