@@ -36,36 +36,37 @@ dx2/dt =  beta2 x1 - rho2 x2               + beta2 kappa2 s2
 
 Every figure below comes from the schematic (hand-written transistor netlists with junction
 areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
-`signoff/tekra.toml`. `signoff/pending` says why each open row is open.
-
-All figures come from the clean-clone run of `.ci/run` (`signoff run signoff/tekra.toml`) on
-2026-12-20, except the power-down current, which comes from `signoff sim signoff/tekra.toml
-powerdown --corner fast` after its bench was corrected. "Stopped" marks a run that ngspice ended
-with "Timestep too small" at every tolerance (see `doc/failures/simulation-timestep.md`).
+`signoff/tekra.toml`, in the clean-clone run of `.ci/run` on 2026-12-20 unless the table says
+otherwise. `signoff/pending` says why each open row is open. The long benches run the
+sequencer's RTL in d_cosim behind the kit's output buffers, and wakeup, converting and powerdown
+run its gate-level netlist.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
-| Supply current converting | at most 250 uA | stopped | | | converting | open |
-| Effective control, DC, peak of x1 and x2 | at most 0.4 V | stopped | 0.350, 0.241 V | 0.288, 0.261 V | control | open |
-| Effective control, 20 kHz | at most 0.4 V | 0.220, 0.200 V | stopped | 0.257, 0.242 V | control | open |
-| Effective control with mismatch, 4 samples | at most 0.4 V | 0.196 to 0.227 V | | | control | met |
-| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | 0.252 to 0.297 V | control | met |
-| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.473, stopped, 0.018, 0.236, stopped % | | | dc | open |
-| Conversion at 0.5 FS | at most 0.3 % FS | 0.266 % | stopped | 0.133 % | halfscale | open |
-| OTA loop phase margin | at least 55 deg | 75.1 | 83.9 | 67.2 | ota_loop | met on the schematic |
+| Supply current converting | at most 250 uA | 118.4 uA | | | converting | met |
+| Effective control, DC, peak of x1 and x2 | at most 0.4 V | 0.222, 0.213 V | stopped at 155.1 us | 0.288, 0.265 V | control | open |
+| Effective control, 20 kHz | at most 0.4 V | 0.219, 0.216 V | 0.174, 0.169 V | 0.273, 0.232 V | control | met |
+| Effective control with mismatch, 4 samples | at most 0.4 V | 0.209 to 0.224 V | | | control | met |
+| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | @FASTMM@ | control | @FASTMMSTATE@ |
+| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.064, 0.002, 0.059, 0.034 % | | | dc | met |
+| Conversion at 0.5 FS | at most 0.3 % FS | 0.024 % | @HSSLOW@ | @HSFAST@ | halfscale | @HSSTATE@ |
+| OTA loop phase margin | at least 55 deg | 74.5 | 83.3 | 66.8 | ota_loop | met on the schematic |
 | OTA CM loop phase margin | at least 50 deg | 74.2 | 75.7 | 72.9 | ota_cm | met on the schematic |
 | Gm-C CM loop phase margin | at least 50 deg | 57.6 | 62.7 | 53.9 | gmc_cm | met |
-| Enable to ready | at most 5 us | 3.85 us | 3.85 us | 3.85 us, one run stopped | wakeup | open |
-| Early ready | at most 0 ns | 0 | 0 | 539 ns | wakeup | open |
-| Power-down current | at most 1 uA | | | 0.599 uA | powerdown | met |
+| Enable to ready | at most 5 us | 3.975 us | @WUSLOW@ | 3.975 us | wakeup | met |
+| Early ready | at most 0 ns | 0 | @WUSLOWE@ | 0 | wakeup | met |
+| Power-down current | at most 1 uA | | | 0.651 uA | powerdown | met |
 | Follower gain, lowest over x2 plus and minus 0.15 V | at least 0.8 | 0.860 | 0.864 | 0.857 | follower | met |
 | Follower gain spread | at most 5 % | 1.01 % | 1.16 % | 0.90 % | follower | met |
 | Follower output above vss | at least 0.15 V | 0.352 V | 0.219 V | 0.481 V | follower | met |
-| Comparator offset, 3 sigma, 16 samples | at most 30 mV | 24.4 mV | 21.7 mV | 23.9 mV | offset | met |
+| Comparator offset, mean minus and plus 3 sigma, 16 samples | within 30 mV | -25.8, 24.5 mV | -23.0, 21.8 mV | -23.0, 23.4 mV | offset | met |
 | int1 noise, -3 dBFS tone over noise in 20 kHz at 85 C (.noise estimate) | at least 78 dB | 78.6 dB | 78.2 dB | 79.0 dB | noise | met |
+| Enable to ready, stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | wakeup | missed, gates nothing |
 
 The OTA rows ask for the extracted layout, which is not drawn yet. The model rows (SNDR, model
-agreement) and the sequencer's bench and flow are not built yet.
+agreement) and the sequencer's bench and flow are not built yet. The AC fit at tt (bench dc)
+gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.4037 V, kappa2 -0.4093 V and alpha -2.06e-3, with
+a misfit of 1.39 %.
 
 ## Signal interface
 
@@ -95,9 +96,7 @@ agreement) and the sequencer's bench and flow are not built yet.
 | Estimator | Wiener FIR, 60 kHz corner, 128 taps each side, unity gain at DC | `tekra/estimator.py` |
 | Wake-up | 15.5 clock cycles from the synchronized en, outputs launched on the falling edge | `rtl/sequencer.sv` |
 
-The design values are targets. The AC fit of the schematic at tt (bench dc, same run as the
-results) gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.402 V, kappa2 -0.409 V and alpha
--2.06e-3, with a misfit of 1.4 %.
+The design values are targets. The fitted values at tt are given under the results.
 
 ## Using it
 
