@@ -13,8 +13,8 @@ Both columns come from the schematic at tt. The sign-off column is the clean-clo
 | Bench, figure | Limit | Sign-off tolerances | Reltol 5e-5, trtol 3.5, chgtol 1e-16 | Move | Tenth of the margin |
 |---|---|---|---|---|---|
 @CONTROL@
-| dc at -0.9 FS, error_pct_fs | at most 0.3 % | @DC@ | not finished | | |
-| halfscale, error_pct_fs | at most 0.3 % | @HALF@ | not finished | | |
+| dc at -0.9 FS, error_pct_fs | at most 0.3 % | 0.04714 % | not finished | | 0.025 % |
+| halfscale, error_pct_fs | at most 0.3 % | 0.02389 % | not finished | | 0.028 % |
 
 The tight runs take about twice the CPU time of the sign-off runs (@CPU@). The first tight runs
 of dc and halfscale, started beside a whole sign-off on the same 8 cores, reached the bench's
