@@ -117,7 +117,7 @@ make check
 ```
 
 `make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
-signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 121
+signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 118
 minutes on 8 cores shared with other simulations, about 95 minutes alone (`doc/cpu-time.md`).
 
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`

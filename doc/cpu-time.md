@@ -17,7 +17,7 @@ with `/usr/bin/time` during the same day, on the same netlists unless noted.
 | ota_loop, ota_cm, gmc_cm, follower, noise | 15 | 0 to 2 | 17 | |
 | swapped_dac_decision fault | 3 (wakeup) | about 390 | | |
 
-The whole `.ci/run` took 121 minutes of wall time, of which the spec check took 111 minutes.
+The whole `.ci/run` took 118 minutes of wall time and 38560 CPU-s, of which the spec check took 111 minutes and the fault run 6 minutes.
 The runs arrive in three waves of eight: the twelve control runs and converting, then dc and the
 rest of control, then halfscale and the two fast samples of the project row, which start last.
 Without the other simulations a long run takes about 1600 s, so we expect about 95 minutes for
