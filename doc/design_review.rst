@@ -163,7 +163,9 @@ from a reading of the next pieces of work against the plan.
        step spanned the edge and the comparator decision, Newton diverged on the PSP devices
        and the NaN was carried into every retry. The bench clock is a PWL source with every
        corner listed, and each long run is a single attempt.
-     - Every long run in CI (control, dc, halfscale); ``doc/failures/simulation-timestep.md``
+     - Every long run in CI (control, dc, halfscale); ``doc/failures/simulation-timestep.md``.
+       One long run, control at slow and 0.9 full scale DC, still stops at 155.1 us on a
+       diverged step through a comparator decision and stays open in ``signoff/pending``
    * - 17
      - At reltol 1e-3 the gate-level sequencer changed state at the first time point after a
        clock edge, with en held high, and gave no message.
@@ -212,7 +214,8 @@ from a reading of the next pieces of work against the plan.
      - At the sign-off tolerance the d_cosim runs still stopped (slow with the 20 kHz input at
        18.1 us, mismatch sample 4 at 16.85 us).
      - high
-     - Row 16: the stops were at edges whose end breakpoint the PULSE clock had dropped.
+     - Row 16. The two stops that were traced lay at edges whose end breakpoint the PULSE
+       clock had dropped.
      - ``effective_control`` and ``effective_control_mismatch``
    * - 24
      - The d_cosim sequencer raised ready 2.1 to 2.6 us after en instead of 3.85 us, because

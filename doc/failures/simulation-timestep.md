@@ -52,6 +52,7 @@ land on either stable state of a latch.
 | control, slow, 20 kHz, gate level, 40 us | PWL clock | stops at 5.60068 us (0.27 ns step) |
 | control, slow, 20 kHz, gate level, 40 us | PWL clock, chgtol 1e-16 | runs, 2340 CPU-s |
 | control, tt, 0.9 FS DC, d_cosim, 156 us | PWL clock | runs, 1586 CPU-s |
+| control, slow, 0.9 FS DC, d_cosim, 156 us (clean-clone sign-off) | PWL clock | stops at 155.1004 us (0.28 ns step, comparator decision) |
 | control, tt, 0.9 FS DC, d_cosim, 156 us | PWL clock, chgtol 1e-16 | more than 2169 CPU-s (stopped by hand) |
 
 The d_cosim runs also raised ready too early: the adc_bridge gave an unknown level between its
@@ -69,10 +70,12 @@ with the PWL clock peaked at 0.375 V because ready came before the states had se
   its stop time fails. Nothing is repeated and ngspice's messages go to the log unchanged.
 
 Items 2 and 3 are in the simulator and cannot be mended here, so a diverged Newton step can still
-stop a run. With the PWL clock no d_cosim run has stopped at the sign-off tolerance (reltol 1e-4,
-trtol 7), and the gate-level sequencer stops rarely enough for the short benches (wakeup,
-converting, powerdown), which ran at every corner. A chgtol of 1e-16, below the charge of a latch
-node, made the gate-level run at slow finish, but it costs about 40 % more CPU time in the long
-runs, so the sign-off keeps the default and the tolerance study checks the figures against a run
-with it. Long runs keep the sequencer in d_cosim, since the gate-level netlist doubles their
+stop a run. In the clean-clone sign-off one of the 20 long runs stopped this way: control at slow
+and 0.9 full scale DC, at 155.1 us. The rebuilt ngspice shows the breakpoints of that edge in
+place, the step growing from 12.5 ps to 0.28 ns along the rise, and Newton diverging on that
+step from comparator 1's din and comparator 2's set node. The other 19 long runs finished, and the gate-level sequencer stops rarely enough for the short benches (wakeup,
+converting, powerdown), which ran wherever they are judged. A chgtol of 1e-16, below the charge of a latch
+node, made the gate-level run at slow finish, but it costs at least 37 % more CPU time in the
+long runs, so the sign-off keeps the default for now and the tolerance study checks the figures
+against a run with it. It is the next step for the stop at 155.1 us. Long runs keep the sequencer in d_cosim, since the gate-level netlist doubles their
 cost.
