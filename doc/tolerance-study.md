@@ -12,11 +12,12 @@ Both columns come from the schematic at tt. The sign-off column is the clean-clo
 
 | Bench, figure | Limit | Sign-off tolerances | Reltol 5e-5, trtol 3.5, chgtol 1e-16 | Move | Tenth of the margin |
 |---|---|---|---|---|---|
-@CONTROL@
+| control at 0.9 FS DC, state_peak_v (x1, x2) | at most 0.4 V | 0.2224, 0.2129 V | not finished | | 0.018 V |
 | dc at -0.9 FS, error_pct_fs | at most 0.3 % | 0.04714 % | not finished | | 0.025 % |
 | halfscale, error_pct_fs | at most 0.3 % | 0.02389 % | not finished | | 0.028 % |
 
-The tight runs take about twice the CPU time of the sign-off runs (@CPU@). The first tight runs
-of dc and halfscale, started beside a whole sign-off on the same 8 cores, reached the bench's
-100-minute limit, and their second runs were stopped for lack of time. The study of those two
-benches is therefore still open and listed in `signoff/pending`.
+No tight run has finished yet, so the study is open and listed in `signoff/pending`. The first
+tight runs of all three benches, started beside a whole sign-off on the same 8 cores, reached the
+bench's 100-minute limit at about 3400 CPU-s each. The second control run had used 4480 CPU-s,
+2.8 times the 1586 CPU-s of a sign-off control run, when it was stopped for lack of time, and the
+second dc and halfscale runs were stopped earlier to leave the cores to the sign-off.
