@@ -32,4 +32,4 @@ the other option, and it stays open if the margin is needed later.
 
 With the change, `signoff sim signoff/tekra.toml wakeup --corner fast` reads early_ready_ns 0 at
 both polarities, with vcm last out of its band 2.23 us after en and ready at 3.975 us. The
-power-down current at fast is 0.652 uA (0.638 uA before the change).
+power-down current at fast is 0.652 uA from `signoff sim` and 0.651 uA in the sign-off (0.638 uA before the change).
