@@ -12,10 +12,7 @@ save vdd en clk ready xdut.comp_en xdut.rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n 
 foreach level 0.9333 -0.9333
   alterparam udc = $level
   reset
-  * The run starts with every node at 0 V, the supply on and en low, as after power-on. The
-  * operating point of the powered-down converter, with its floating nodes, does not converge
-  * at the slow corner.
-  tran 5n 6u 0 20n uic
+  tran 5n 6u 0 20n
   let reached = time[length(time)-1]
   echo "reached = $&reached"
   meas tran vsupply avg v(vdd) from=0 to=100n

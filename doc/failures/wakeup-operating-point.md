@@ -17,7 +17,15 @@ sizes and the new segments the operating point failed the same way, so it is not
 
 ## Fix
 
-The wakeup transient starts with `uic`: every node at 0 V, the supply on and en low, as after
-power-on. en still rises at 0.5 us. `signoff sim signoff/tekra.toml wakeup` then reads, at tt,
-slow and fast, ready 3.975, 3.976 and 3.975 us and early_ready_ns 0 at both polarities. With the
-planted swapped DAC decision the tt run reads 1524 ns, so the fault is still caught.
+At first the wakeup transient started with `uic`, every node at 0 V as after power-on. That
+left the power-down state of the circuit undefined, so the bias block now defines it. A
+0.5 um NMOS gated by enb pulls the bottom of the open divider to vss, and with it vcm, vcm1, the
+int1 network and the monitor's outputs, which follow vcm. The operating point with en low then
+converges at slow, and the wakeup bench starts from it again.
+
+`signoff sim signoff/tekra.toml wakeup` reads ready 3.9755, 3.9758 and 3.9753 us at tt, slow and
+fast, with early_ready_ns 0 at both polarities. vcm now settles 2.23 us after en at slow, against
+2.96 us in the run that started with `uic`. With the planted swapped DAC decision the tt run reads
+1524 ns. The power-down current at fast rose from 0.651 to 0.701 uA
+(`signoff sim signoff/tekra.toml powerdown --corner fast`), because the top switch of the
+divider now leaks into a string that is held at vss.
