@@ -4,17 +4,25 @@
 set period 250e-9
 set first 100e-9
 set edge 1e-9
+set segments 4
 set periods 640
 set output [lindex $argv 0]
 
 # A periodic pulse source can drop the breakpoint at the end of a rising edge, and the first
 # step then spans the whole edge. Every corner is written out instead.
+# Each edge is also split into four straight segments. Their points are breakpoints without a
+# kink, so the step is cut to a tenth of a segment where the comparators start to decide,
+# instead of growing to 0.28 ns there (doc/failures/simulation-timestep.md).
 set points [list "0 0"]
 for {set cycle 0} {$cycle < $periods} {incr cycle} {
     set rise [expr {$first + $cycle * $period}]
     set fall [expr {$rise + $period / 2}]
-    foreach {time level} [list $rise 0 [expr {$rise + $edge}] {{vdd}} $fall {{vdd}} [expr {$fall + $edge}] 0] {
-        lappend points [format "%.4fn %s" [expr {$time * 1e9}] $level]
+    foreach {start from to} [list $rise 0 1 $fall 1 0] {
+        for {set step 0} {$step <= $segments} {incr step} {
+            set level [expr {$from + ($to - $from) * double($step) / $segments}]
+            set time [expr {$start + $edge * $step / double($segments)}]
+            lappend points [format "%.4fn {%g*vdd}" [expr {$time * 1e9}] $level]
+        }
     }
 }
 

@@ -82,7 +82,7 @@ a misfit of 1.39 %.
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground |
 | inp, inn | input | vcm plus and minus 150 mV | differential input, 300 mV full scale, from the monitor amplifier |
-| vcm | output | vdd/2 | common mode for the monitor amplifier's output, draws no DC current |
+| vcm | output | vdd/2, vss in power-down | common mode for the monitor amplifier's output, draws no DC current |
 | iref | input | 5 uA into the pin | reference current, sourced from vdd; pulled to vdd in power-down |
 | clk | input | 4 MHz, CMOS | conversion clock |
 | en | input | CMOS, active high | enable; low powers the whole IP down |
@@ -122,17 +122,17 @@ minutes on 8 cores shared with other simulations, about 95 minutes alone (`doc/c
 
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
 (process, supply, temperature and passives varied apart from each other), two simulations at a
-time and outside CI, and writes `doc/crossed-corners.md` from the logs. That table was made
-before the serpentine resistors, the lower divider and the source resistances of the offset and
-follower benches, and has not been made again since.
+time and outside CI, and writes `doc/crossed-corners.md` from the logs.
 
 `make tolerance` runs the long benches at tt at the sign-off tolerances and at half reltol and
 trtol (`benches/tolerance.toml`), also outside CI. `doc/tolerance-study.md` keeps the table.
 
 The bench clock is a PWL source with every corner written out, which `make clock`
 (`benches/clock.tcl`) writes to `build/bench/clock.spi`. A periodic PULSE source in ngspice 45
-can drop the breakpoint at the end of a rising edge, and the whole-circuit runs then stop (see
-`doc/failures/simulation-timestep.md`).
+can drop the breakpoint at the end of a rising edge, and the whole-circuit runs then stop. Each
+1 ns edge is also split into four straight segments, which holds the step short while the
+comparators decide, and the sign-off integrates with the trapezoidal method at an xmu of 0.49
+(see `doc/failures/simulation-timestep.md`).
 
 ## Tools
 

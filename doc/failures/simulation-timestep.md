@@ -60,22 +60,68 @@ two thresholds, and Verilog takes both 0 to x and x to 1 as rising edges. The fi
 with the PWL clock peaked at 0.375 V because ready came before the states had settled, against
 0.173 V with one threshold.
 
+## Step control at the clock edges
+
+The stop at 155.1 us had its breakpoints in place, so we traced every rejected step of a 7 us
+control run at tt (0.9 full scale DC) in the rebuilt ngspice. After wake-up all 833 rejections
+were truncation-error rejections and none came from Newton. 529 fell in the first 1.5 ns of a
+rising edge and 269 in the first 2 ns of a falling one. At the start of every rise the first step
+(100 ps, backward Euler after the breakpoint) was rejected with a new step of 0.12 ps, because the
+clock current into the pin's 50 fF jumps at the corner of the ramp. The step then doubles back
+up and reaches 0.1 to 0.3 ns just as the clock crosses the tail threshold and both comparators
+start to decide, 0.25 to 0.45 ns into the rise. That is the 0.28 ns step on which Newton
+diverged at 155.1 us. The offset bench also stopped 0.3 ns into a rise at one crossed corner
+(sf, 1.08 V, -40 C, sample 2, at 17.35 us).
+
+Two changes follow from this, both measured on the same 7 us deck with the installed ngspice.
+The Newton iterations set the CPU time, which also depends on the load of the machine.
+
+| Clock edges, method | Newton iterations | Accepted steps | Rejected steps |
+|---|---|---|---|
+| 1 ns ramp, gear | 25769 | 6132 | 1888 |
+| 1 ns ramp in four straight segments, gear | 25323 | 6401 | 1595 |
+| 1 ns ramp, trapezoidal | 20208 | 4661 | 1419 |
+| four segments, trapezoidal | 20284 | 5070 | 1173 |
+| four segments, trapezoidal with xmu 0.49 | 20175 | 5037 | 1174 |
+| 1 ns ramp into an sg13g2_buf_2 driving the pin, gear | 32527 | 7329 | 2501 |
+| 1 ns ramp into an sg13g2_buf_4 driving the pin, gear | 33651 | 7593 | 2732 |
+
+The peaks of x1 and x2 agreed within 0.1 mV in every row. A kit buffer in front of the pin gives
+sharper edges, which cost more steps, so the clock keeps its 100 Ohm and 50 fF. Pure trapezoidal
+integration left the branch currents of the bias bench alternating by 1.7 % from one step to the
+next at slow (start-up read 5.5 us instead of 0.56 us). An xmu of 0.49 damps that ringing and
+costs no more iterations.
+
 ## Fix
 
 - The bench clock is a PWL source with every corner written out (benches/clock.tcl writes it at
   build). A PWL source finds its next corner without folding, so every edge has its breakpoints.
   The clock still reaches the pin through 100 Ohm and 50 fF.
+- Each 1 ns edge is written as four straight segments. Their inner points lie on the ramp, so
+  they add breakpoints without a kink, and the step is held to a tenth of a segment (25 ps) while
+  the comparators start to decide.
+- The sign-off integrates with the trapezoidal method (xmu 0.49) instead of gear. Its error
+  constant is smaller, so it takes fewer steps through the same edges at the same reltol.
 - The adc_bridge in front of the cosimulated sequencer has one threshold at mid-supply.
 - Every long run is a single attempt at the sign-off tolerances, and a run whose data end before
   its stop time fails. Nothing is repeated and ngspice's messages go to the log unchanged.
 
-Items 2 and 3 are in the simulator and cannot be mended here, so a diverged Newton step can still
-stop a run. In the clean-clone sign-off one of the 20 long runs stopped this way: control at slow
-and 0.9 full scale DC, at 155.1 us. The rebuilt ngspice shows the breakpoints of that edge in
-place, the step growing from 12.5 ps to 0.28 ns along the rise, and Newton diverging on that
-step from comparator 1's din and comparator 2's set node. The other 19 long runs finished, and the gate-level sequencer stops rarely enough for the short benches (wakeup,
-converting, powerdown), which ran wherever they are judged. A chgtol of 1e-16, below the charge of a latch
-node, made the gate-level run at slow finish, but it costs at least 37 % more CPU time in the
-long runs, so the sign-off keeps the default for now and the tolerance study checks the figures
-against a run with it. It is the next step for the stop at 155.1 us. Long runs keep the sequencer in d_cosim, since the gate-level netlist doubles their
-cost.
+These runs of `signoff sim` (8 to 10 runs sharing 8 cores) show the effect on the runs that
+stopped.
+
+| Run | Before | Segmented edges, gear | Segmented edges, trapezoidal, xmu 0.5 |
+|---|---|---|---|
+| control, slow, 0.9 FS DC, 156 us | stopped at 155.1 us | runs, 0.1749 and 0.1747 V, 1544 CPU-s | runs, 0.1746 and 0.1731 V, 1248 CPU-s |
+| offset, sf, 1.08 V, -40 C, 6 samples | sample 2 stopped at 17.35 us | runs, -20.37 mV at 3 sigma | runs, -20.37 mV at 3 sigma |
+| control, tt, 0.9 FS DC, 156 us | 0.2224 and 0.2129 V, 1586 CPU-s alone | not run | 0.2223 and 0.2127 V, 1202 CPU-s |
+| dc, tt, -0.9 FS | 0.04714 % | not run | 0.04714 %, 1290 CPU-s |
+| wakeup, slow, gate level | 3.976 us, about 360 CPU-s | not run | 3.976 us, 245 CPU-s |
+
+With xmu 0.49 and the divider pulled down in power-down (doc/failures/wakeup-operating-point.md),
+the control run at slow and 0.9 full scale DC read 0.1780 and 0.1749 V in 1155 CPU-s. The
+figures of the sign-off itself are in the README.
+
+Items 2 and 3 are in the simulator and cannot be mended here, so a diverged Newton step can
+still stop a run. The segmented edges remove the large step at the decision, which is where
+every stop traced so far began. Long runs keep the sequencer in d_cosim, since the gate-level
+netlist doubles their cost.
