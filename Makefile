@@ -34,7 +34,7 @@ CROSSED_CORNERS = tt slow fast ss_cold_high ss_hot_low ff_hot_low ff_cold_high s
 CROSSED_BENCHES = ota_loop ota_cm gmc_cm follower offset noise bias dacr
 CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
 
-crossed:
+crossed: clock
 	rm -rf build/crossed
 	$(MAKE) -j2 crossed-runs
 	tclsh flow/crossed.tcl benches/crossed.toml build/crossed doc/crossed-corners.md

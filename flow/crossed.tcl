@@ -174,6 +174,9 @@ foreach bench $benches {
         if {[dict exists $row max]} {
             set limit "at most [dict get $row max]$unit"
         }
+        if {[dict exists $row min] && [dict exists $row max]} {
+            set limit "from [dict get $row min] to [dict get $row max]$unit"
+        }
         set label $row_name
         if {[dict exists $row samples]} {
             set statistic [expr {[dict exists $row statistic] ? [dict get $row statistic] : "every sample"}]

@@ -79,6 +79,15 @@ def test_values_and_verdicts_are_tabulated(tmp_path):
     assert "| cold | ss | 1.32 V | -40 C | wcs, wcs | cold reason |" in text
 
 
+def test_two_sided_limit_is_named_with_both_ends(tmp_path):
+    write(tmp_path, log("cold", 84.7684), log("hot", 66.9))
+    config = tmp_path / "crossed.toml"
+    config.write_text(config.read_text().replace("min = 55\n", "min = 55\nmax = 90\n"))
+    status, text = generate(tmp_path)
+    assert status == 0
+    assert row(text) == "| ota_loop_pm | from 55 to 90 deg | 84.8 | 66.9 |"
+
+
 def test_all_met_says_so(tmp_path):
     write(tmp_path, log("cold", 84.7684), log("hot", 66.9))
     status, text = generate(tmp_path)
