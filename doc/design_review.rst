@@ -144,7 +144,8 @@ Third reading
 
 A clean-clone sign-off of the first transistor converter was read against the long transients
 that stopped or could not be trusted. Rows 16 to 25 are its measurements, and rows 26 and 27 come
-from a reading of the next pieces of work against the plan.
+from a reading of the next pieces of work against the plan. Rows 28 and 29 were found while
+closing them.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +165,7 @@ from a reading of the next pieces of work against the plan.
        and the NaN was carried into every retry. The bench clock is a PWL source with every
        corner listed, and each long run is a single attempt.
      - Every long run in CI (control, dc, halfscale); ``doc/failures/simulation-timestep.md``.
-       One long run, control at slow and 0.9 full scale DC, still stops at 155.1 us on a
-       diverged step through a comparator decision and stays open in ``signoff/pending``
+       The last stop, control at slow and 0.9 full scale DC at 155.1 us, is row 28
    * - 17
      - At reltol 1e-3 the gate-level sequencer changed state at the first time point after a
        clock edge, with en held high, and gave no message.
@@ -223,7 +223,7 @@ from a reading of the next pieces of work against the plan.
        twice.
      - high
      - The adc_bridge has one threshold at mid-supply.
-     - ``control`` prints ``ready_us`` beside ``wakeup``'s
+     - ``cosim_ready`` (project row, every corner of the control runs)
    * - 25
      - Timed sources in place of the sequencer made three stopped runs finish, so the logic
        looked like the cause.
@@ -234,8 +234,9 @@ from a reading of the next pieces of work against the plan.
    * - 26
      - 20 long runs at the sign-off tolerance need about 6 CPU-hours, over the CI aim.
      - high
-     - The rate is measured per bench and CI is kept under 90 minutes, with ``ci-time`` listed
-       when over 60.
+     - The sign-off integrates with the trapezoidal method, which takes fewer steps than gear
+       at the same reltol, and the clock edges are segmented (row 28). The rate is measured per
+       bench and CI is kept under 90 minutes, with ``ci-time`` listed when over 60.
      - CPU table of the closing note
    * - 27
      - The lock gained the limits of ota and int1_rc, and the lock check fails until the project
@@ -243,3 +244,20 @@ from a reading of the next pieces of work against the plan.
      - medium
      - Both are copied, unused until the layout.
      - The sign-off's lock check
+   * - 28
+     - With every breakpoint in place, control at slow and 0.9 full scale DC still stopped at
+       155.1 us, and the offset bench stopped once at a crossed corner, both a fraction of a
+       nanosecond into a rising edge.
+     - high
+     - The first step after the corner of the clock ramp was rejected and restarted at 0.12 ps,
+       and by the time the comparators decided it had grown back to 0.28 ns, on which Newton
+       diverged. Each clock edge is four straight segments, so the step is held to 25 ps there.
+     - ``effective_control`` at slow; ``make crossed``; ``doc/failures/simulation-timestep.md``
+   * - 29
+     - The powered-down converter had no operating point at slow, so the wakeup bench started
+       with ``uic`` and the power-down state was left undefined.
+     - medium
+     - The divider's open string, and with it vcm, vcm1 and the int1 network, is pulled to vss
+       in power-down. The wakeup bench starts from the powered-down operating point.
+     - ``wakeup_time`` and ``wakeup_valid`` at every corner, ``powerdown_current``;
+       ``doc/failures/wakeup-operating-point.md``
