@@ -44,31 +44,25 @@ run its gate-level netlist.
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
 | Supply current converting | at most 250 uA | 118.4 uA | | | converting | met |
-| Effective control, DC, peak of x1 and x2 | at most 0.4 V | 0.222, 0.213 V | stopped at 155.1 us (2) | 0.288, 0.265 V | control | open |
-| Effective control, 20 kHz | at most 0.4 V | 0.219, 0.216 V | 0.174, 0.169 V | 0.273, 0.232 V | control | met |
-| Effective control with mismatch, 4 samples | at most 0.4 V | 0.209 to 0.224 V | | | control | met |
-| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | 0.275 to 0.289 V | control | met |
-| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.064, 0.002, 0.059, 0.034 % | | | dc | met |
-| Conversion at 0.5 FS | at most 0.3 % FS | 0.024 % | 0.024 % | 0.029 % | halfscale | met |
+| Effective control, DC, peak of x1 and x2 | at most 0.4 V | 0.222, 0.210 V | 0.175, 0.178 V | 0.287, 0.265 V | control | met |
+| Effective control, 20 kHz | at most 0.4 V | 0.219, 0.213 V | 0.172, 0.168 V | 0.273, 0.233 V | control | met |
+| Effective control with mismatch, 4 samples | at most 0.4 V | 0.202 to 0.227 V | | | control | met |
+| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | 0.251 to 0.287 V | control | met |
+| Enable to ready with the cosimulated sequencer (project row) | 3.75 to 4.0 us | 3.977 us | 3.977 us | 3.977 us | control | met |
+| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.056, 0.002, 0.062, 0.035 % | | | dc | met |
+| Conversion at 0.5 FS | at most 0.3 % FS | 0.024 % | 0.028 % | 0.029 % | halfscale | met |
 | OTA loop phase margin | at least 55 deg | 74.5 | 83.3 | 66.8 | ota_loop | met on the schematic |
 | OTA CM loop phase margin | at least 50 deg | 74.2 | 75.7 | 72.9 | ota_cm | met on the schematic |
 | Gm-C CM loop phase margin | at least 50 deg | 57.6 | 62.7 | 53.9 | gmc_cm | met |
-| Enable to ready | at most 5 us | 3.975 us | 3.976 us (1) | 3.975 us | wakeup | met |
-| Early ready | at most 0 ns | 0 | 0 (1) | 0 | wakeup | met |
-| Power-down current | at most 1 uA | | | 0.651 uA | powerdown | met |
+| Enable to ready | at most 5 us | 3.975 us | 3.976 us | 3.975 us | wakeup | met |
+| Early ready | at most 0 ns | 0 | 0 | 0 | wakeup | met |
+| Power-down current | at most 1 uA | | | 0.701 uA | powerdown | met |
 | Follower gain, lowest over x2 plus and minus 0.15 V | at least 0.8 | 0.860 | 0.864 | 0.857 | follower | met |
 | Follower gain spread | at most 5 % | 1.01 % | 1.16 % | 0.90 % | follower | met |
 | Follower output above vss | at least 0.15 V | 0.352 V | 0.219 V | 0.481 V | follower | met |
-| Comparator offset, mean minus and plus 3 sigma, 16 samples | within 30 mV | -25.8, 24.5 mV | -23.0, 21.8 mV | -23.0, 23.4 mV | offset | met |
+| Comparator offset, mean minus and plus 3 sigma, 16 samples | within 30 mV | -24.9, 23.8 mV | -22.5, 21.4 mV | -23.0, 23.4 mV | offset | met |
 | int1 noise, -3 dBFS tone over noise in 20 kHz at 85 C (.noise estimate) | at least 78 dB | 78.6 dB | 78.2 dB | 79.0 dB | noise | met |
 | Enable to ready, stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | wakeup | missed, gates nothing |
-
-(1) In the clean-clone run the wakeup bench at slow found no operating point. The figures come
-from `signoff sim signoff/tekra.toml wakeup --corner slow` after the bench was changed to start
-from power-on (`doc/failures/wakeup-operating-point.md`); tt and fast read the same with the change.
-
-(2) ngspice stopped the run 0.9 us before its end, at the start of a rising clock edge
-(`signoff/pending`).
 
 The OTA rows ask for the extracted layout, which is not drawn yet. The model rows (SNDR, model
 agreement) and the sequencer's bench and flow are not built yet. The AC fit at tt (bench dc)
@@ -117,8 +111,8 @@ make check
 ```
 
 `make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
-signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 118
-minutes on 8 cores shared with other simulations, about 95 minutes alone (`doc/cpu-time.md`).
+signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 74
+minutes on 8 cores (`doc/cpu-time.md`).
 
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
 (process, supply, temperature and passives varied apart from each other), two simulations at a

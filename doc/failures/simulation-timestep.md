@@ -118,7 +118,7 @@ stopped.
 | wakeup, slow, gate level | 3.976 us, about 360 CPU-s | not run | 3.976 us, 245 CPU-s |
 
 With xmu 0.49 and the divider pulled down in power-down (doc/failures/wakeup-operating-point.md),
-the control run at slow and 0.9 full scale DC read 0.1780 and 0.1749 V in 1155 CPU-s. The
+the control run at slow and 0.9 full scale DC read 0.1749 and 0.1780 V in 1155 CPU-s. The
 figures of the sign-off itself are in the README.
 
 Items 2 and 3 are in the simulator and cannot be mended here, so a diverged Newton step can
