@@ -86,9 +86,9 @@ The Newton iterations set the CPU time, which also depends on the load of the ma
 | 1 ns ramp into an sg13g2_buf_2 driving the pin, gear | 32527 | 7329 | 2501 |
 | 1 ns ramp into an sg13g2_buf_4 driving the pin, gear | 33651 | 7593 | 2732 |
 
-The peaks of x1 and x2 agreed within 0.1 mV in every row. A kit buffer in front of the pin gives
+The peaks of x1 and x2 agreed within 0.15 mV in every row. A kit buffer in front of the pin gives
 sharper edges, which cost more steps, so the clock keeps its 100 Ohm and 50 fF. Pure trapezoidal
-integration left the branch currents of the bias bench alternating by 1.7 % from one step to the
+integration left the branch currents of the bias bench alternating by 3.5 % from one step to the
 next at slow (start-up read 5.5 us instead of 0.56 us). An xmu of 0.49 damps that ringing and
 costs no more iterations.
 

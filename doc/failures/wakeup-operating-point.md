@@ -23,9 +23,8 @@ left the power-down state of the circuit undefined, so the bias block now define
 int1 network and the monitor's outputs, which follow vcm. The operating point with en low then
 converges at slow, and the wakeup bench starts from it again.
 
-`signoff sim signoff/tekra.toml wakeup` reads ready 3.9755, 3.9758 and 3.9753 us at tt, slow and
-fast, with early_ready_ns 0 at both polarities. vcm now settles 2.23 us after en at slow, against
-2.96 us in the run that started with `uic`. With the planted swapped DAC decision the tt run reads
-1524 ns. The power-down current at fast rose from 0.651 to 0.701 uA
-(`signoff sim signoff/tekra.toml powerdown --corner fast`), because the top switch of the
-divider now leaks into a string that is held at vss.
+In the clean-clone sign-off of 2026-12-20 the wakeup bench read ready 3.9755, 3.9758 and 3.9753
+us at tt, slow and fast, with early_ready_ns 0 at both polarities, and vcm settled 2.23 us after
+en at slow. The planted swapped DAC decision read 1524 ns at every corner. The power-down current
+at fast rose from 0.651 to 0.701 uA, because the top switch of the divider now leaks into a
+string that is held at vss.
