@@ -29,7 +29,7 @@ XMdac ib_dac pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68
 * outputs, so the bottom of the string is pulled to vss.
 XMdt dtop enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  $ about 0.5 kOhm against 210 kOhm, opens the divider in power-down
 XMdb dbot en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u  $ matches the top switch resistance so the taps stay centred
-XMdpd dbot enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, carries only the top switch's leakage in power-down
+XMdpd dbot enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, carries only the leakage of the top switch in power-down
 XRdt dtop vcm1 vss rppd w=2u l=206.2u b=2  $ three 26 kOhm segments above vcm1
 XRdm vcm1 vcm vss rppd w=2u l=206.5u b=0  $ one 26 kOhm segment between the taps
 XRdb vcm dbot vss rppd w=2u l=206.16u b=3  $ four 26 kOhm segments below vcm
