@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer clock test signoff check dc crossed crossed-runs tolerance clean
+.PHONY: all sequencer sequencer-tb clock test signoff check dc crossed crossed-runs tolerance clean
 
 all: sequencer clock
 
@@ -9,6 +9,10 @@ sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.spice
 
 build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.spice: rtl/sequencer.sv flow/netlist.tcl
 	tclsh flow/netlist.tcl
+
+# Self-checking bench of the sequencer around the model, in Icarus
+sequencer-tb:
+	tclsh benches/sequencer.tcl
 
 clock: build/bench/clock.spi
 
