@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tekra import estimator, fit, records
+from tekra import estimator, fit, records, sndr
 
 FULL_SCALE = 0.3
 WIENER_CORNER = 60e3
@@ -50,16 +50,42 @@ def fit_command(args):
     print(f"fit_alpha = {A[0, 1] / beta1:.5g}")
 
 
-def estimate_command(args):
-    with open(args.system) as handle:
+def load_system(path):
+    with open(path) as handle:
         system = json.load(handle)
-    A, B, Gamma = (np.array(system[key], dtype=float) for key in ("A", "B", "Gamma"))
+    return tuple(np.array(system[key], dtype=float) for key in ("A", "B", "Gamma"))
+
+
+def estimate_command(args):
+    A, B, Gamma = load_system(args.system)
     controls = records.controls(args.record, args.vdd, args.period, args.first_edge, args.periods)
     h = estimator.taps(A, B, Gamma, args.period, WIENER_CORNER, HALF_LENGTH)
     reading = estimator.estimate(h, controls).mean()
     u = args.udc * FULL_SCALE
     print(f"estimate_v = {reading:.6g}")
     print(f"error_pct_fs = {100 * abs(reading - u) / FULL_SCALE:.4g}")
+
+
+def model_gap_command(args):
+    A, B, Gamma = load_system(args.system)
+    controls = records.model_controls(args.record, args.periods)
+    h = estimator.taps(A, B, Gamma, args.period, WIENER_CORNER, HALF_LENGTH)
+    reading = estimator.estimate(h, controls).mean()
+    print(f"model_estimate_v = {reading:.6g}")
+    print(f"model_gap_pct_fs = {100 * abs(reading - args.transistors) / FULL_SCALE:.4g}")
+
+
+def sndr_command(args):
+    A, B, Gamma = load_system(args.system)
+    h = estimator.taps(A, B, Gamma, args.period, WIENER_CORNER, HALF_LENGTH)
+    if len(args.names) != len(args.records):
+        raise ValueError("give one name for each record")
+    found = []
+    for name, path in zip(args.names, args.records):
+        reading = estimator.estimate(h, records.model_controls(path, args.periods))
+        found.append(sndr.sndr_db(reading, 1 / args.period, args.tone, args.band))
+        print(f"sndr_{name}_db = {found[-1]:.4g}")
+    print(f"sndr_db = {min(found):.4g}")
 
 
 def main(argv=None):
@@ -84,6 +110,22 @@ def main(argv=None):
     one.add_argument("--first-edge", type=float, default=100e-9)
     one.add_argument("--periods", type=int, default=600)
     one.set_defaults(run=estimate_command)
+    one = commands.add_parser("model-gap", help="model DC reading against the transistors'")
+    one.add_argument("--system", required=True)
+    one.add_argument("--record", required=True)
+    one.add_argument("--transistors", type=float, required=True, help="the transistors' DC reading, V")
+    one.add_argument("--period", type=float, default=250e-9)
+    one.add_argument("--periods", type=int, default=600)
+    one.set_defaults(run=model_gap_command)
+    one = commands.add_parser("sndr", help="SNDR of model runs through the fitted estimator, the worst of them")
+    one.add_argument("--system", required=True)
+    one.add_argument("--names", nargs="+", required=True)
+    one.add_argument("--records", nargs="+", required=True)
+    one.add_argument("--periods", type=int, required=True)
+    one.add_argument("--tone", type=float, default=3e3)
+    one.add_argument("--band", type=float, default=20e3)
+    one.add_argument("--period", type=float, default=250e-9)
+    one.set_defaults(run=sndr_command)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -44,3 +44,14 @@ def controls(path, vdd, period, first_edge, periods):
     if np.any(np.abs(picked - vdd / 2) < 0.2 * vdd):
         raise ValueError(f"{path}: a control output sits between the rails half a period after its edge")
     return np.where(picked > vdd / 2, 1.0, -1.0)
+
+
+def model_controls(path, periods):
+    """The decisions of a model run, one row a period after ready, as +1 and -1."""
+    data = table(path, 4)
+    if data.shape[0] != periods:
+        raise ValueError(f"{path}: {data.shape[0]} periods, expected {periods}")
+    controls = data[:, :2]
+    if not np.all(np.isin(controls, (-1.0, 1.0))):
+        raise ValueError(f"{path}: a decision is not +1 or -1")
+    return controls
