@@ -78,7 +78,8 @@ First reading
        (15.5 cycles in all). comp_en, park, rst and ready are launched on the falling clock
        edge, in the comparators' precharge phase, so the first evaluation after comp_en is a
        whole one.
-     - ``wakeup_valid`` at every corner
+     - ``wakeup_valid`` at every corner, and ``sequencer_bench`` for the cycle counts and the
+       launch edge
    * - 9
      - A transistor sequencer makes each long run about 11 CPU-minutes, and CI about 45 minutes.
      - medium
@@ -93,7 +94,8 @@ First reading
      - The en-gated clock fails the flow's clock-gating hold check by about 75 ns.
      - high
      - The flow's SDC declares en asynchronous, with the reason beside it.
-     - ``sequencer_hold`` (flow not built yet)
+     - ``sequencer_hold`` (flow not built yet), and ``sequencer_bench``, which toggles en at
+       random clock phases
 
 Second reading
 --------------
