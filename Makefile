@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer clock test signoff check dc crossed crossed-runs tolerance clean
+.PHONY: all sequencer clock flow test signoff check dc crossed crossed-runs tolerance clean
 
 all: sequencer clock
 
@@ -14,6 +14,10 @@ clock: build/bench/clock.spi
 
 build/bench/clock.spi: benches/clock.tcl
 	tclsh benches/clock.tcl $@
+
+# Stock OpenROAD flow of the sequencer, with its figures printed at the end
+flow:
+	tclsh flow/sequencer_flow.tcl build/flow
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -93,7 +93,7 @@ First reading
      - The en-gated clock fails the flow's clock-gating hold check by about 75 ns.
      - high
      - The flow's SDC declares en asynchronous, with the reason beside it.
-     - ``sequencer_hold`` (flow not built yet)
+     - ``sequencer_hold`` (``flow/sequencer.sdc``), ``doc/failures/sequencer-flow-gating-hold.md``
 
 Second reading
 --------------

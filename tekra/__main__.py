@@ -1,4 +1,4 @@
-"""Command line for the benches: trim, fit and estimate."""
+"""Command line for the benches: trim, fit, estimate and the flow's figures."""
 
 import argparse
 import json
@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tekra import estimator, fit, records
+from tekra import estimator, fit, flow_report, records
 
 FULL_SCALE = 0.3
 WIENER_CORNER = 60e3
@@ -62,6 +62,26 @@ def estimate_command(args):
     print(f"error_pct_fs = {100 * abs(reading - u) / FULL_SCALE:.4g}")
 
 
+def corner_path(text):
+    corner, separator, path = text.partition("=")
+    if not separator or not corner or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=PATH")
+    return corner, path
+
+
+def flow_command(args):
+    corners = [corner for corner, _ in args.timing]
+    if len(set(corners)) != len(corners):
+        raise ValueError(f"a corner is given twice: {' '.join(corners)}")
+    routing = flow_report.route_violations(args.route_drc)
+    local, density = flow_report.klayout_violations(args.klayout_drc)
+    setup, hold = flow_report.worst_slacks(dict(args.timing))
+    print(f"violations = {routing + local}")
+    print(f"density_violations = {density}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tekra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,6 +104,11 @@ def main(argv=None):
     one.add_argument("--first-edge", type=float, default=100e-9)
     one.add_argument("--periods", type=int, default=600)
     one.set_defaults(run=estimate_command)
+    one = commands.add_parser("flow", help="violations and worst slacks of the sequencer's flow")
+    one.add_argument("--route-drc", required=True, help="detailed routing's violation report")
+    one.add_argument("--klayout-drc", required=True, help="KLayout's report database of the final GDS")
+    one.add_argument("--timing", type=corner_path, action="append", required=True, help="CORNER=REPORT")
+    one.set_defaults(run=flow_command)
     args = parser.parse_args(argv)
     try:
         args.run(args)
