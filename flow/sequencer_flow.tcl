@@ -3,6 +3,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists ::env($name)]} {
+        puts stderr "sequencer_flow: $name is not set"
+        exit 1
+    }
+}
+
 # The work folder is emptied first, so every figure comes from this run.
 if {[info exists ::env(SIGNOFF_DIR)]} {
     set work [file join $::env(SIGNOFF_DIR) flow]
@@ -14,16 +21,9 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
 file delete -force $work
 file mkdir $work
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists ::env($name)]} {
-        puts stderr "sequencer_flow: $name is not set"
-        exit 1
-    }
-}
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 set results [file join $work results ihp-sg13g2 sequencer base]
 set reports [file join $work reports ihp-sg13g2 sequencer base]
-set logs [file join $work logs ihp-sg13g2 sequencer base]
 
 proc run {log args} {
     set start [clock milliseconds]
