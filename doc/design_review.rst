@@ -94,8 +94,8 @@ First reading
      - The en-gated clock fails the flow's clock-gating hold check by about 75 ns.
      - high
      - The flow's SDC declares en asynchronous, with the reason beside it.
-     - ``sequencer_hold`` (flow not built yet), and ``sequencer_bench``, which toggles en at
-       random clock phases
+     - ``sequencer_hold`` (``flow/sequencer.sdc``), ``doc/failures/sequencer-flow-gating-hold.md``,
+       and ``sequencer_bench``, which toggles en at random clock phases
 
 Second reading
 --------------

@@ -78,6 +78,26 @@ module tekra_run #(
     end
   end
 
+  // TRACE
+  // With +trace=PATH, one line a clock edge from enable: time in ns, the sequencer's outputs
+  // and the states.
+  initial begin
+    int handle;
+    string path;
+    if ($value$plusargs("trace=%s", path)) begin
+      handle = $fopen(path, "w");
+      if (handle == 0) begin
+        $display("model: cannot write %s", path);
+        $fatal(1);
+      end
+      forever begin
+        @(posedge clk);
+        #1;
+        $fdisplay(handle, "%.1f %0d %0d %0d %0d %0d %.6e %.6e", $realtime, en, rst, comp_en, park, ready, x1, x2);
+      end
+    end
+  end
+
   // RECORD
   // One line a period after ready: the decisions taken at the edge as +1 and -1, then the
   // states at that edge.
