@@ -5,8 +5,8 @@ set period 250e-9
 set first 100e-9
 set edge 1e-9
 set segments 4
-set periods 640
 set output [lindex $argv 0]
+set periods [expr {$argc > 1 ? [lindex $argv 1] : 640}]
 
 # A periodic pulse source can drop the breakpoint at the end of a rising edge, and the first
 # step then spans the whole edge. Every corner is written out instead.

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from tekra import estimator, fit, records
+from tekra import blocks, estimator, fit, records
 
 FULL_SCALE = 0.3
 WIENER_CORNER = 60e3
@@ -62,6 +62,52 @@ def estimate_command(args):
     print(f"error_pct_fs = {100 * abs(reading - u) / FULL_SCALE:.4g}")
 
 
+# BLOCK RUNS
+def first_order_command(args):
+    responses, freq = {}, None
+    for entry in args.responses:
+        name, separator, paths = entry.partition("=")
+        if not separator or not name:
+            raise ValueError(f"{entry}: expected NAME=PATH or NAME=PATH:DRIVE")
+        path, _, drive = paths.partition(":")
+        found, responses[name] = blocks.response(path, drive or None)
+        if freq is not None and (found.shape != freq.shape or not np.allclose(found, freq)):
+            raise ValueError(f"{path}: frequencies differ from the first response")
+        freq = found
+    pole, gains, misfit = blocks.first_order(freq, responses)
+    print(f"pole = {pole:.8e}")
+    for name, gain in gains.items():
+        print(f"gain_{name} = {gain:.8e}")
+    print(f"misfit_pct = {100 * misfit:.4g}")
+
+
+def gm_curve_command(args):
+    data = records.table(args.sweep, 2)
+    g1, c3, i0, misfit = blocks.odd_cubic(data[:, 0], data[:, 1])
+    print(f"g1 = {g1:.8e}")
+    print(f"c3 = {c3:.8e}")
+    print(f"offset_current = {i0:.8e}")
+    print(f"misfit_pct = {100 * misfit:.4g}")
+
+
+def spread_command(args):
+    mean, sigma = blocks.spread(args.values)
+    print(f"mean = {mean:.8e}")
+    print(f"sigma = {sigma:.8e}")
+
+
+def add_block_commands(commands):
+    one = commands.add_parser("first-order", help="shared pole and gains of b/(jw - a) from AC runs")
+    one.add_argument("responses", nargs="+", help="NAME=PATH, or NAME=PATH:DRIVE to refer the response to a drive")
+    one.set_defaults(run=first_order_command)
+    one = commands.add_parser("gm-curve", help="g1 and c3 of a DC sweep of x1 and the output current")
+    one.add_argument("sweep")
+    one.set_defaults(run=gm_curve_command)
+    one = commands.add_parser("spread", help="mean and sample sigma of offsets")
+    one.add_argument("values", nargs="+", type=float)
+    one.set_defaults(run=spread_command)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tekra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,6 +130,7 @@ def main(argv=None):
     one.add_argument("--first-edge", type=float, default=100e-9)
     one.add_argument("--periods", type=int, default=600)
     one.set_defaults(run=estimate_command)
+    add_block_commands(commands)
     args = parser.parse_args(argv)
     try:
         args.run(args)
