@@ -1,0 +1,84 @@
+# Model parameters from block runs
+
+The real-number model of the chain takes its parameters from block runs at the corner it
+models. The blocks bench (`signoff sim signoff/tekra.toml blocks --corner CORNER --samples 0`)
+runs them through benches/blocks.tcl and prints each parameter as `model_NAME`. The model's
+states are differential volts, and the equations are
+
+    dx1/dt = a11 x1 + a12 x2 + beta1 (u + n) + gamma1 s1
+    dx2/dt = beta2 (x1 + c3 x1^3) + a22 x2 + gamma2 s2
+
+with s = +1 when the comparator's q is high.
+
+## Runs
+
+- int1 is run with its next stages (gmc input, comparator 1, the parked dacr and the wire loads)
+  and x2 held at vcm1 by sources that also drive the followers. The input is trimmed until x1
+  sits near zero. Three AC runs from 500 Hz to 50 kHz (input, Rdac ends, x2) are fitted to
+  b/(jw - a) with one shared pole, which gives beta1, a11 and a12. The dac1 response is referred
+  to the drive left at the Rdac ends.
+- The same operating point gives the input noise from .noise over 20 Hz to 20 kHz at the
+  corner's temperature, averaged as a power. The monitor's 2 kOhm resistors are noiseless
+  there. ngspice has no periodic noise, so this is an estimate.
+- gmc is driven from sources at vcm1 plus and minus half of x1, into x2 with daci, comparator 2
+  and the followers, which feed an int1_rc whose virtual grounds are held at the common mode
+  of the int1 run. With x2 held, a DC sweep of x1 over plus and minus 0.4 V gives the output
+  current, fitted to g1 x1 (1 + c3 x1^2) plus an offset. With x2 free and x1 trimmed until x2
+  sits near zero, an AC run with a current across x2 gives C2 and a22. beta2 is g1/C2.
+- The DAC levels come from the dacr drivers into their Rdac loads and from the daci sink fed
+  by the bias block, as in the fit. gamma1 is the dac1 gain times half the differential swing,
+  and gamma2 is minus half the steered current over C2.
+- The comparator delay runs from the clock's 50 % point to q at vdd/2 with 10 mV of input,
+  comparator 1 driving a converting dacr. The model takes the mean of the rising and falling
+  delays of comparator 1.
+- The offset is found by a halving search of the input (down after a high decision, up after a
+  low one) that ends in a 20 uV dither. It is run without mismatch and for seeds 1 to 8 with the
+  kit's mismatch libraries, and the sigma is the sample standard deviation of the eight. For
+  seed 1 at tt the search reads 4.983 mV and a ramp of 0.2 mV per period reads 5.100 mV.
+
+## Results
+
+All figures are from the schematic, each from one run of the blocks bench at its corner.
+
+| Parameter | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| beta1 | 1/s | 1.3593e6 | 1.1405e6 | 1.6494e6 |
+| a11 | 1/s | -1130.2 | -905.6 | -1494.8 |
+| a12 | 1/s | -2798.8 | -2355.0 | -3389.7 |
+| gamma1 | V/s | -5.4868e5 | -4.1382e5 | -7.3311e5 |
+| beta2 | 1/s | 1.4058e6 | 1.2669e6 | 1.5579e6 |
+| c3 | 1/V^2 | -0.780 | 0.277 | -0.725 |
+| a22 | 1/s | -7425.9 | -5449.0 | -12627 |
+| gamma2 | V/s | -5.9268e5 | -4.9383e5 | -6.9780e5 |
+| comparator_delay_s | s | 5.907e-10 | 1.0095e-9 | 3.882e-10 |
+| comparator_offset_v | V | 8.3e-6 | 8.6e-6 | -8.2e-6 |
+| comparator_sigma_v | V | 7.40e-3 | 6.82e-3 | 7.28e-3 |
+| noise_density | V/sqrt(Hz) | 1.167e-7 | 1.058e-7 | 1.227e-7 |
+
+The nominal offsets are within the 20 uV dither of the search, as a symmetric schematic should
+be. The positive c3 at slow means that the gmc curve steepens toward plus and minus 0.4 V there.
+
+## Agreement with the fit
+
+At tt the whole-loop AC fit of the dc bench reads beta1 T = 0.340, beta2 T = 0.362,
+kappa1 = -0.4037 V, kappa2 = -0.409 V and alpha = -2.06e-3 (T = 250 ns). The block figures
+compare as follows.
+
+| Figure | Blocks | Difference |
+|---|---|---|
+| beta1 T | 0.3398 | -0.05 % |
+| beta2 T | 0.3515 | -2.9 % |
+| gamma1/beta1 | -0.4037 V | 0.00 % |
+| gamma2/beta2 | -0.4216 V | +3.1 % |
+| a12/beta1 | -2.059e-3 | -0.05 % |
+
+Every sign agrees. beta2 and kappa2 differ most because g1 is the linear term of a cubic fitted
+over plus and minus 0.4 V, which is 1.9 % below the slope at zero. The small-signal beta2 of
+the int2 AC run (`int2_beta2_ac`, 1.4323e6 1/s) is 1.1 % below the fit, and kappa2 with it would
+be -0.4138 V (+1.2 %). The int1 DC gain from the trim sweep (1201) agrees with beta1/|a11|
+(1203).
+
+## CPU time
+
+One run of the bench took 74 to 75 CPU-s (76 to 77 s wall) at each corner, with two corners
+running at a time. The eight mismatch samples of the offset search take about 4.5 s each.
