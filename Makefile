@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer sequencer-tb clock flow test signoff check dc crossed crossed-runs tolerance clean
+.PHONY: all sequencer sequencer-tb clock flow plots test signoff check dc crossed crossed-runs tolerance clean
 
 all: sequencer clock
 
@@ -34,6 +34,15 @@ check: test signoff
 # One DC conversion at the typical corner, printed as the estimator reads it
 dc: sequencer clock
 	$(SIGNOFF) sim signoff/tekra.toml dc --corner tt --at udc=0.45
+
+# DATASHEET PLOTS
+# One sndr run at the worst corner, then the spectrum, states and wake-up of the model.
+PLOT_CORNER ?= tt
+
+plots: sequencer clock
+	rm -rf build/plots
+	$(SIGNOFF) sim signoff/tekra.toml sndr --corner $(PLOT_CORNER) --samples 0 --out build/plots/run
+	$(PYTHON) doc/plots/plot.py build/plots/run/spec/sndr/$(PLOT_CORNER) doc/plots
 
 # CROSSED CORNERS
 # Each block bench at each corner of benches/crossed.toml, two simulations at a time. A run

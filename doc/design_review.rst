@@ -119,7 +119,8 @@ Second reading
        runs at the same corner. The sndr bench must build its estimator from that corner's fit
        of the transistors, and the model must take beta1, C2 and the DAC levels from block runs.
      - ``tests/test_fit.py``, ``tests/test_records.py`` (known RC system, factor-of-2 check);
-       the sndr part waits for the model
+       ``sndr``, whose bench builds its estimator from the fit of the transistors while the
+       model takes its parameters from the block runs of ``benches/blocks.tcl``
    * - 13
      - ota and int1_rc drawn as separate cells leave the wires at the virtual grounds outside
        every DRC, LVS and extraction.

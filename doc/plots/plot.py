@@ -66,7 +66,8 @@ def main():
     A, B, Gamma = (np.array(system[key], dtype=float) for key in ("A", "B", "Gamma"))
 
     # SPECTRUM
-    record = run / "model_rising.txt"
+    worse = min(("rising", "falling"), key=lambda name: float(found[f"sndr_{name}_db"]))
+    record = run / f"model_{worse}.txt"
     controls = np.loadtxt(record, ndmin=2)[:, :2]
     h = estimator.taps(A, B, Gamma, PERIOD, WIENER_CORNER, HALF_LENGTH)
     reading = estimator.estimate(h, records.model_controls(record, controls.shape[0]))
@@ -81,7 +82,7 @@ def main():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("dBFS")
     axis.set_title(f"Model, -3 dBFS 3 kHz, {corner}, estimator of the transistors' fit: "
-                   f"SNDR {found['sndr_rising_db']} dB", fontsize=8)
+                   f"SNDR {found[f'sndr_{worse}_db']} dB", fontsize=8)
     save(figure, out / "sndr-spectrum.png", f"the sndr run at {corner}")
 
     # STATES AND WAKE-UP

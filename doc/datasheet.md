@@ -1,0 +1,159 @@
+# Tekra datasheet
+
+Tekra is a duty-cycled, second-order, continuous-time control-bounded ADC for IHP SG13G2
+(sg13_lv devices). It digitizes the received-power monitor of an optical-link transceiver to
+62 dB SNDR in a 20 kHz band, sleeps between bursts, and converts again within 5 us of enable.
+
+## How it works
+
+Two integrators form a Leapfrog chain (*Design Considerations for a Low-Power Control-Bounded
+A/D Converter*, F. E. Feyling, 2021, section 3.2). The first is an active-RC integrator around
+a fully differential two-stage Miller OTA, the second a Gm-C stage. Each state is compared with
+zero once a clock period by a StrongARM latch, and the decision drives a 1-bit DAC that pushes
+the state back toward zero: resistors to the first virtual grounds, a steered current into the
+second integrator. The two decision streams (s1, s2) are the converter's output. The analog
+chain never settles to a code, so its time constants may drift over process, supply and
+temperature.
+
+The digital estimator undoes that drift. At each corner an AC least-squares fit of the analog
+system gives A, B and Gamma, and the FIR form of the control-bounded Wiener filter built from
+them (60 kHz corner, 128 taps each side, unity DC gain through the fitted model) turns s1 and s2
+back into input samples. The fit, the estimator and the SNDR measurement are the Python package
+`tekra/`.
+
+With en low every block is powered down and the clock is gated off. When en rises the bias
+starts at once, and the sequencer counts 4 MHz clock cycles: two to synchronise en, six for the
+bias and common modes, then comp_en rises and park falls with both integrators still in reset,
+rst falls one cycle later, and ready rises six cycles after that, once both states are inside
+their bound. That is 15 cycles, 3.75 us, plus up to one period of phase.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | supply |
+| vss | supply | 0 V | ground |
+| inp, inn | input | vcm plus and minus 150 mV | differential input, 300 mV full scale, from the monitor amplifier through its source impedance |
+| vcm | output | vdd/2, vss in power-down | common mode for the monitor amplifier's output |
+| iref | input | 5 uA into the pin | reference current, sourced from vdd; pulled to vdd in power-down |
+| clk | input | 4 MHz, CMOS | conversion clock |
+| en | input | CMOS, active high | enable, asynchronous to clk |
+| s1, s2 | output | CMOS | control decisions of the first and second integrator, one a period, low until comp_en |
+| ready | output | CMOS | high once both states are inside their bound after enable |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd | 1.08 V | 1.2 V | 1.32 V |
+| Temperature | -40 C | 27 C | 85 C |
+| Clock | | 4 MHz | |
+| Reference current | | 5 uA | |
+| Differential input | -300 mV | | 300 mV |
+
+The sign-off corners are tt (tt, 1.2 V, 27 C, typical passives), slow (ss, 1.08 V, -40 C,
+worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
+
+## Key parameters
+
+Min, typ and max are over the three corners. The fit figures come from the transistors
+(schematic) in the sndr runs named under the row table.
+
+| Parameter | Min | Typ (tt) | Max | Source |
+|---|---|---|---|---|
+| beta1 T (T = 250 ns) | @B1MIN@ | 0.340 | @B1MAX@ | AC fit, schematic |
+| beta2 T | @B2MIN@ | 0.362 | @B2MAX@ | AC fit, schematic |
+| kappa1 | @K1MIN@ | -0.404 V | @K1MAX@ | AC fit, schematic |
+| kappa2 | @K2MIN@ | -0.409 V | @K2MAX@ | AC fit, schematic |
+| alpha | @ALMIN@ | -2.06e-3 | @ALMAX@ | AC fit, schematic |
+| Supply current, converting | | 118.4 uA | | schematic, tt only |
+| Power-down current | | | 0.701 uA (fast) | schematic |
+| Enable to ready | 3.975 us | 3.975 us | 3.976 us | schematic |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | @SNDRMIN@ | 74.6 dB | @SNDRMAX@ | model |
+| Input-referred noise of int1 at 85 C, -3 dBFS over noise in 20 kHz | 78.2 dB | 78.6 dB | 79.0 dB | .noise estimate, schematic |
+| Comparator offset, 3 sigma about the mean | 21.4 mV | 24.9 mV | 24.9 mV | schematic, 16 samples a corner |
+
+## Views
+
+| View | Files | State |
+|---|---|---|
+| Schematic | circuits/*.spice, one subcircuit a block, wrappers int1 and tekra | simulated at every corner |
+| Layout script | none | not drawn yet: the first integrator's Magic script is still open |
+| Extracted netlist | none | no layout yet, so every figure below is from the schematic or the model |
+| Model | model/tekra.sv (chain), model/tekra_run.sv (long runs); parameters from benches/blocks.tcl | Verilator for long runs, Icarus for the sequencer bench |
+| RTL | rtl/sequencer.sv | synthesised by Yosys for the transistor netlist and by the stock OpenROAD flow |
+| Flow | flow/sequencer_flow.tcl, flow/sequencer.mk, flow/sequencer.sdc | routed and timed at slow and fast |
+| Testbenches | benches/*.sp (block and whole-circuit decks), benches/*.tcl (command benches), benches/sequencer_tb.sv | judged by `signoff run signoff/tekra.toml` |
+
+## Specification rows
+
+Source: schematic means the hand-written transistor netlists with junction areas and estimated
+wire loads. Runs:
+
+- CI: the clean-clone `.ci/run` of the transistor rows on 2026-12-20 (74 minutes), before the
+  model and the sequencer's bench and flow were added. The circuits have not changed since.
+- sim: single `signoff sim signoff/tekra.toml BENCH --corner C --samples 0` runs of this
+  commit's benches on 2026-12-20.
+
+| Row | Limit | tt | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| supply_current | at most 250 uA | 118.4 uA | | | schematic | CI, converting |
+| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.222, 0.210 V | 0.175, 0.178 V | 0.287, 0.265 V | schematic | CI, control |
+| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.219, 0.213 V | 0.172, 0.168 V | 0.273, 0.233 V | schematic | CI, control |
+| effective_control_mismatch, 4 samples | at most 0.4 V | 0.202 to 0.227 V | | | schematic | CI, control |
+| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.056, 0.002, 0.062, 0.035 % | | | schematic | CI, dc |
+| conversion, 0.5 FS | at most 0.3 % FS | @CONVTT@ | @CONVSLOW@ | @CONVFAST@ | schematic | sim, halfscale |
+| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | @GAPTT@ | @GAPSLOW@ | @GAPFAST@ | model against schematic | sim, halfscale |
+| ota_loop_pm | at least 55 deg | 74.5 | 83.3 | 66.8 | schematic (extracted asked, not drawn) | CI, ota_loop |
+| ota_cm_pm | at least 50 deg | 74.2 | 75.7 | 72.9 | schematic (extracted asked, not drawn) | CI, ota_cm |
+| gmc_cm_pm | at least 50 deg | 57.6 | 62.7 | 53.9 | schematic | CI, gmc_cm |
+| wakeup_time | at most 5 us | 3.975 us | 3.976 us | 3.975 us | schematic | CI, wakeup |
+| wakeup_valid (early ready) | at most 0 ns | 0 | 0 | 0 | schematic | CI, wakeup |
+| powerdown_current | at most 1 uA | | | 0.701 uA | schematic | CI, powerdown |
+| sndr | at least 62 dB | 74.6 dB | @SNDRSLOW@ | 74.95 dB | model | sim, sndr |
+| sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | sim, sequencer |
+| sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | sim, sequencer |
+| sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | sim, sequencer_flow |
+| sequencer_setup, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | routed layout of the sequencer | sim, sequencer_flow |
+| sequencer_hold, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | routed layout of the sequencer | sim, sequencer_flow |
+
+The project's own rows (schematic, CI): follower gain 0.860, 0.864, 0.857 (at least 0.8);
+follower gain spread 1.01, 1.16, 0.90 % (at most 5 %); follower output 0.352, 0.219, 0.481 V
+above vss (at least 0.15 V); comparator offset -24.9 to 23.8, -22.5 to 21.4, -23.0 to 23.4 mV
+(within 30 mV); int1 noise 78.6, 78.2, 79.0 dB at 85 C (at least 78 dB); effective control with
+mismatch at fast 0.251 to 0.287 V (at most 0.4 V); enable to ready with the cosimulated
+sequencer 3.977 us at every corner (3.75 to 4.0 us). Each list is tt, slow, fast.
+
+The sequencer's slack is the worse of its two corners: setup 73.83 ns at slow (74.40 ns at
+fast) and hold 0.124 ns at fast (0.366 ns at slow). The routed block also carries 13 global
+density and coverage errors of the kit's KLayout deck, which hold only for the whole chip after
+its fill and are listed as an open item.
+
+### Stretch rows
+
+| Row | Goal | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| sndr_stretch | at least 72 dB | 74.6 dB | @SNDRSLOW@ | 74.95 dB | model |
+| wakeup_time_stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | schematic, missed |
+
+## Curves
+
+The plots are written by `make plots` (doc/plots/plot.py) from one sndr run at the corner named
+in each title, and carry that in their PNG description. They show the model. The int1 layout
+plot is missing because the layout is not drawn.
+
+![Spectrum of the model's estimate](plots/sndr-spectrum.png)
+
+![States over a 0.9 full-scale DC run](plots/states.png)
+
+![Wake-up sequence](plots/wakeup.png)
+
+## SNDR estimate
+
+The sndr row runs the model over 65,536 clock periods (tone bin 49, 61 Hz resolution) with a
+-3 dBFS 3 kHz input, and reads its decisions through the estimator of the transistors' AC fit
+at the same corner, not through the model's own parameters. Both comparators carry 3 sigma of a
+fixed-seed mismatch run (8 samples) in both sign orders, and the worse SNDR is kept. The input
+noise of int1 enters as seeded white noise at the density that .noise gives at the corner's
+temperature. ngspice has no periodic noise analysis, so this is an estimate, and it sets most
+of the in-band floor.
