@@ -89,7 +89,7 @@ def main():
     names = ["beta1", "a11", "a12", "gamma1", "beta2", "c3", "a22", "gamma2", "comparator_delay_s",
              "noise_density"]
     parameters = {name: found[f"model_{name}"] for name in names}
-    trace = model_trace(run, parameters, corner, out / "model")
+    trace = model_trace(run, parameters, corner, ROOT / "build" / "plots" / "model")
     time_us = (trace[:, 0] - 100) / 1e3
     figure, axis = plt.subplots(figsize=(6, 2.8))
     axis.plot(time_us, trace[:, 6], ".", markersize=1.5, label="x1")

@@ -34,6 +34,9 @@ dx2/dt =  beta2 x1 - rho2 x2               + beta2 kappa2 s2
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) gives every row with its figure at each corner, its source
+and the run that made it, and the main curves.
+
 Every figure below comes from the schematic (hand-written transistor netlists with junction
 areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
 `signoff/tekra.toml`, in the clean-clone run of `.ci/run` on 2026-12-20 unless the table says
@@ -63,9 +66,19 @@ run its gate-level netlist.
 | Comparator offset, mean minus and plus 3 sigma, 16 samples | within 30 mV | -24.9, 23.8 mV | -22.5, 21.4 mV | -23.0, 23.4 mV | offset | met |
 | int1 noise, -3 dBFS tone over noise in 20 kHz at 85 C (.noise estimate) | at least 78 dB | 78.6 dB | 78.2 dB | 79.0 dB | noise | met |
 | Enable to ready, stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | wakeup | missed, gates nothing |
+| Model agreement at 0.5 FS (model against schematic) | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | halfscale | met |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets (model) | at least 62 dB | 74.6 dB | 74.74 dB | 74.95 dB | sndr | met |
+| SNDR, stretch (model) | at least 72 dB | 74.6 dB | 74.74 dB | 74.95 dB | sndr | met, gates nothing |
+| Sequencer bench failures (Icarus, model) | at most 0 | 0 | | | sequencer | met |
+| Sequencer unknown outputs after reset (Icarus, model) | at most 0 | 0 | | | sequencer | met |
+| Sequencer routing and DRC violations (OpenROAD) | at most 0 | 0 | | | sequencer_flow | met |
+| Sequencer setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | sequencer_flow | met |
+| Sequencer hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | sequencer_flow | met |
 
-The OTA rows ask for the extracted layout, which is not drawn yet. The model rows (SNDR, model
-agreement) and the sequencer's bench and flow are not built yet. The AC fit at tt (bench dc)
+The OTA rows ask for the extracted layout, which is not drawn yet. The model, sequencer and
+flow rows come from single `signoff sim` runs of this commit's benches (the SNDR and model rows
+from the model, with parameters from block runs of the schematic at each corner), and the
+conversion row from the same halfscale runs as the model agreement. The AC fit at tt (bench dc)
 gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.4037 V, kappa2 -0.4093 V and alpha -2.06e-3, with
 a misfit of 1.39 %.
 
@@ -114,6 +127,11 @@ make check
 signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 74
 minutes on 8 cores (`doc/cpu-time.md`).
 
+`make sequencer-tb` runs the sequencer's self-checking Icarus bench around the model, and
+`make flow` takes the sequencer through the stock OpenROAD flow and prints its violations and
+slacks (`build/flow`). `make plots` runs the sndr bench at `PLOT_CORNER` (tt by default) and
+redraws the datasheet's plots in `doc/plots/`.
+
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
 (process, supply, temperature and passives varied apart from each other), two simulations at a
 time and outside CI, and writes `doc/crossed-corners.md` from the logs.
@@ -133,8 +151,10 @@ comparators decide, and the sign-off integrates with the trapezoidal method at a
 - `signoff`, the project's sign-off command, is required. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open
   items in `signoff/pending`.
-- ngspice 45 with OSDI and d_cosim (Icarus Verilog's `ivlng`), Icarus Verilog, Yosys, Tcl 8.6,
-  and Python 3 with numpy, scipy and pytest.
+- ngspice 45 with OSDI and d_cosim (Icarus Verilog's `ivlng`), Icarus Verilog, Verilator (the
+  model's long runs), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and
+  KLayout (the sequencer's flow), Tcl 8.6, and Python 3 with numpy, scipy and pytest.
+  `make plots` also needs matplotlib.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 
 `.ci/run` installs the Debian and Python packages and checks that the rest is present.
@@ -146,8 +166,9 @@ comparators decide, and the sign-off integrates with the trapezoidal method at a
 | circuits/ | one SPICE subcircuit per block, and the wrappers int1 and tekra |
 | benches/ | ngspice testbenches, the fit fixture and the fit-and-estimate command bench |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| flow/ | Yosys synthesis and the Tcl script that writes the sequencer's transistor and d_cosim netlists |
+| model/ | the real-number SystemVerilog model of the chain and its long-run top |
+| flow/ | Yosys synthesis, the script that writes the sequencer's transistor and d_cosim netlists, and the sequencer's OpenROAD flow with its SDC |
 | tekra/ | fit, estimator and SNDR measurement (Python) |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review table, and a note for each design failure met |
+| doc/ | datasheet and its plots, design review table, and a note for each design failure met |
 | signoff/ | sign-off configuration, the locked limits, and the open items |

@@ -31,3 +31,18 @@ remaining cost is the device evaluation of PSP through OSDI at about 250 accepte
 per clock period, most of them in the first 1.5 ns of each clock edge, where the comparators
 decide. The gate-level sequencer would double each long run, so the long benches keep it in
 d_cosim.
+
+## Model, sequencer and flow benches
+
+These benches came after the clean-clone run above. Each figure is the CPU time (user plus
+system) of one `signoff sim ... --samples 0` run of this commit's benches, timed with
+`/usr/bin/time` while six simulations shared the 8 cores.
+
+| Bench | tt (s) | slow (s) | fast (s) | Note |
+|---|---|---|---|---|
+| sndr | 257 | 614 | 231 | fit, block runs for the model, two Verilator builds and runs of 65,536 periods; the fit's trim sweep alone takes about 330 s at slow |
+| halfscale | 1920 | 2272 | 1801 | as before, plus about 100 s of block runs and one model run |
+| sequencer | 2 | | | Icarus |
+| sequencer_flow | 111 | | | stock OpenROAD flow on one core, KLayout check and two timing sessions |
+
+The planted fault double_rdac_units reruns sndr at every corner in the fault check.

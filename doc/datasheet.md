@@ -61,15 +61,15 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 
 | Parameter | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|
-| beta1 T (T = 250 ns) | @B1MIN@ | 0.340 | @B1MAX@ | AC fit, schematic |
-| beta2 T | @B2MIN@ | 0.362 | @B2MAX@ | AC fit, schematic |
-| kappa1 | @K1MIN@ | -0.404 V | @K1MAX@ | AC fit, schematic |
-| kappa2 | @K2MIN@ | -0.409 V | @K2MAX@ | AC fit, schematic |
-| alpha | @ALMIN@ | -2.06e-3 | @ALMAX@ | AC fit, schematic |
+| beta1 T (T = 250 ns) | 0.285 | 0.340 | 0.412 | AC fit, schematic |
+| beta2 T | 0.328 | 0.362 | 0.406 | AC fit, schematic |
+| kappa1 | -0.444 V | -0.404 V | -0.363 V | AC fit, schematic |
+| kappa2 | -0.430 V | -0.409 V | -0.376 V | AC fit, schematic |
+| alpha | -2.063e-3 | -2.06e-3 | -2.056e-3 | AC fit, schematic |
 | Supply current, converting | | 118.4 uA | | schematic, tt only |
 | Power-down current | | | 0.701 uA (fast) | schematic |
 | Enable to ready | 3.975 us | 3.975 us | 3.976 us | schematic |
-| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | @SNDRMIN@ | 74.6 dB | @SNDRMAX@ | model |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.6 dB | 74.6 dB | 74.95 dB | model |
 | Input-referred noise of int1 at 85 C, -3 dBFS over noise in 20 kHz | 78.2 dB | 78.6 dB | 79.0 dB | .noise estimate, schematic |
 | Comparator offset, 3 sigma about the mean | 21.4 mV | 24.9 mV | 24.9 mV | schematic, 16 samples a corner |
 
@@ -102,15 +102,15 @@ wire loads. Runs:
 | effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.219, 0.213 V | 0.172, 0.168 V | 0.273, 0.233 V | schematic | CI, control |
 | effective_control_mismatch, 4 samples | at most 0.4 V | 0.202 to 0.227 V | | | schematic | CI, control |
 | dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.056, 0.002, 0.062, 0.035 % | | | schematic | CI, dc |
-| conversion, 0.5 FS | at most 0.3 % FS | @CONVTT@ | @CONVSLOW@ | @CONVFAST@ | schematic | sim, halfscale |
-| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | @GAPTT@ | @GAPSLOW@ | @GAPFAST@ | model against schematic | sim, halfscale |
+| conversion, 0.5 FS | at most 0.3 % FS | 0.024 % | 0.028 % | 0.029 % | schematic | sim, halfscale |
+| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | model against schematic | sim, halfscale |
 | ota_loop_pm | at least 55 deg | 74.5 | 83.3 | 66.8 | schematic (extracted asked, not drawn) | CI, ota_loop |
 | ota_cm_pm | at least 50 deg | 74.2 | 75.7 | 72.9 | schematic (extracted asked, not drawn) | CI, ota_cm |
 | gmc_cm_pm | at least 50 deg | 57.6 | 62.7 | 53.9 | schematic | CI, gmc_cm |
 | wakeup_time | at most 5 us | 3.975 us | 3.976 us | 3.975 us | schematic | CI, wakeup |
 | wakeup_valid (early ready) | at most 0 ns | 0 | 0 | 0 | schematic | CI, wakeup |
 | powerdown_current | at most 1 uA | | | 0.701 uA | schematic | CI, powerdown |
-| sndr | at least 62 dB | 74.6 dB | @SNDRSLOW@ | 74.95 dB | model | sim, sndr |
+| sndr | at least 62 dB | 74.6 dB | 74.74 dB | 74.95 dB | model | sim, sndr |
 | sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | sim, sequencer |
 | sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | sim, sequencer |
 | sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | sim, sequencer_flow |
@@ -133,7 +133,7 @@ its fill and are listed as an open item.
 
 | Row | Goal | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| sndr_stretch | at least 72 dB | 74.6 dB | @SNDRSLOW@ | 74.95 dB | model |
+| sndr_stretch | at least 72 dB | 74.6 dB | 74.74 dB | 74.95 dB | model |
 | wakeup_time_stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | schematic, missed |
 
 ## Curves
