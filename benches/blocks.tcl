@@ -1,4 +1,4 @@
-# Block runs at this corner, reduced to the parameters of the real-number model (after simulate.tcl).
+# Block runs at this corner, reduced to the parameters of the real-number model (after simulate.tcl and fit.tcl).
 
 set blocks_python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 set blocks_seeds {1 2 3 4 5 6 7 8}
@@ -335,52 +335,8 @@ echo "dither = $&dither"
 .endc
 }
 
-# DAC LEVELS
-# The dacr drivers into their Rdac loads and the daci sink fed by the bias block with x2 held
-# at vcm1. Each level is half the change between the two decisions.
-set blocks_levels {
-* OPTIONS
-.param decision=1
-
-* FORCE
-vsup vdd 0 {vdd}
-vvcm vcm 0 {vdd/2}
-vs s 0 {decision*vdd}
-vsb sb 0 {(1-decision)*vdd}
-vlow low 0 0
-vrefsup vdd_ref 0 {vdd}
-iref0 ref_gate 0 5u
-xmref1 ref_gate ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmref2 iref ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-vxp x2p 0 {0.625*vdd}
-vxn x2n 0 {0.625*vdd}
-
-* DUT
-xdacr vdd 0 vcm s sb low vdd dp dn dacr
-rlp dp vcm 630k
-rln dn vcm 630k
-xbias vdd 0 iref vdd vcmb vcm1 ib_ota ib_gm ib_sf ib_dac bias
-xdi vdd 0 s sb low x2p x2n ib_dac daci
-
-* MEASURE
-.control
-op
-let swing_plus = v(dp) - v(dn)
-let sink_plus = i(vxp) - i(vxn)
-alterparam decision=0
-reset
-op
-let swing_minus = v(dp) - v(dn)
-let sink_minus = i(vxp) - i(vxn)
-let dac1_level = (op1.swing_plus - swing_minus) / 4
-let dac2_level = (op1.sink_plus - sink_minus) / 4
-echo "dac1_level = $&dac1_level"
-echo "dac2_level = $&dac2_level"
-.endc
-}
-
 proc model_parameters {} {
-    global dir root blocks_seeds blocks_comparators blocks_offset blocks_levels
+    global dir root blocks_seeds blocks_comparators blocks_offset dac1 dac2
     set start [clock milliseconds]
     set model [dict create]
 
@@ -441,11 +397,11 @@ wrdata @DIR@/int1_@NAME@_ends.txt ends
     dict set model noise_density [dict get $int1 noise_density]
 
     # DAC LEVELS
-    simulate levels $blocks_levels
-    set levels [blocks_read levels {dac1_level dac2_level}]
-    puts "dac1_level_v = [dict get $levels dac1_level]"
-    puts "dac2_level_a = [dict get $levels dac2_level]"
-    dict set model gamma1 [expr {[dict get $fit gain_dac1] * [dict get $levels dac1_level]}]
+    # The DAC levels are the fit's, from the same block run at this corner.
+    if {![info exists dac1] || ![info exists dac2]} {
+        blocks_fail "the DAC levels of the fit are missing"
+    }
+    dict set model gamma1 [expr {[dict get $fit gain_dac1] * $dac1}]
 
     # INT2
     # The Gm curve is read with x2 held. For C2 and the leak x2 is free, and because its DC
@@ -488,7 +444,7 @@ wrdata @DIR@/int2_x1.txt x2
     dict set model beta2 [expr {[dict get $gm g1] / $c2}]
     dict set model c3 [dict get $gm c3]
     dict set model a22 [dict get $leak pole]
-    dict set model gamma2 [expr {[dict get $levels dac2_level] / $c2}]
+    dict set model gamma2 [expr {$dac2 / $c2}]
 
     # COMPARATORS
     simulate comparators $blocks_comparators

@@ -25,7 +25,7 @@ with s = +1 when the comparator's q is high.
   of the int1 run. With x2 held, a DC sweep of x1 over plus and minus 0.4 V gives the output
   current, fitted to g1 x1 (1 + c3 x1^2) plus an offset. With x2 free and x1 trimmed until x2
   sits near zero, an AC run with a current across x2 gives C2 and a22. beta2 is g1/C2.
-- The DAC levels come from the dacr drivers into their Rdac loads and from the daci sink fed
+- The DAC levels are the fit's, from the dacr drivers into their Rdac loads and from the daci sink fed
   by the bias block, as in the fit. gamma1 is the dac1 gain times half the differential swing,
   and gamma2 is minus half the steered current over C2.
 - The comparator delay runs from the clock's 50 % point to q at vdd/2 with 10 mV of input,
