@@ -89,7 +89,8 @@ First reading
      - The noise budget left out Rdac and the T-network.
      - medium
      - The budget is 78 dB below a -3 dBFS tone at 85 C.
-     - Project row ``int1_noise``
+     - Project row ``int1_noise``, and ``sndr``, whose model takes the input noise density of
+       .noise at each corner
    * - 11
      - The en-gated clock fails the flow's clock-gating hold check by about 75 ns.
      - high
