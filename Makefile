@@ -37,7 +37,7 @@ dc: sequencer clock
 
 # DATASHEET PLOTS
 # One sndr run at the worst corner, then the spectrum, states and wake-up of the model.
-PLOT_CORNER ?= tt
+PLOT_CORNER ?= fast
 
 plots: sequencer clock
 	rm -rf build/plots

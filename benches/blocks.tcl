@@ -1,7 +1,6 @@
 # Block runs at this corner, reduced to the parameters of the real-number model (after simulate.tcl and fit.tcl).
 
 set blocks_python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
-set blocks_seeds {1 2 3 4 5 6 7 8}
 
 proc blocks_fail {message} {
     puts stderr $message
@@ -82,9 +81,7 @@ set blocks_int1 {
 vsup vdd 0 {vdd}
 vrefsup vdd_ref 0 {vdd}
 vlow low 0 0
-iref0 ref_gate 0 5u
-xmref1 ref_gate ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmref2 iref ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xref vdd_ref iref monitor_reference
 vtrim utrim 0 dc {u_trim} ac {ac_in}
 eup up_src 0 vol='v(vcm) + 0.5 * v(utrim)'
 eun un_src 0 vol='v(vcm) - 0.5 * v(utrim)'
@@ -146,9 +143,7 @@ set blocks_int2 {
 vsup vdd 0 {vdd}
 vrefsup vdd_ref 0 {vdd}
 vlow low 0 0
-iref0 ref_gate 0 5u
-xmref1 ref_gate ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmref2 iref ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xref vdd_ref iref monitor_reference
 vx1 x1d 0 dc {x1_trim} ac {ac_x1}
 ecopy vcm1_copy 0 vcm1 0 1
 ex1p x1p vcm1_copy x1d 0 0.5
@@ -335,8 +330,10 @@ echo "dither = $&dither"
 .endc
 }
 
-proc model_parameters {} {
-    global dir root blocks_seeds blocks_comparators blocks_offset dac1 dac2
+# samples is the number of mismatch runs for the comparator's offset sigma, with seeds 1 to
+# samples; with none the model gets no sigma.
+proc model_parameters {samples} {
+    global dir root blocks_comparators blocks_offset dac1 dac2
     set start [clock milliseconds]
     set model [dict create]
 
@@ -456,21 +453,22 @@ wrdata @DIR@/int2_x1.txt x2
 
     simulate offset $blocks_offset
     dict set model comparator_offset_v [dict get [blocks_read offset {offset}] offset]
-    set offsets {}
-    foreach seed $blocks_seeds {
-        blocks_simulate_with [blocks_mismatch_header $seed] offset_seed_$seed $blocks_offset
-        set offset [dict get [blocks_read offset_seed_$seed {offset}] offset]
-        puts "comparator_offset_seed_${seed}_v = $offset"
-        lappend offsets $offset
+    if {$samples > 0} {
+        set offsets {}
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            blocks_simulate_with [blocks_mismatch_header $seed] offset_seed_$seed $blocks_offset
+            set offset [dict get [blocks_read offset_seed_$seed {offset}] offset]
+            puts "comparator_offset_seed_${seed}_v = $offset"
+            lappend offsets $offset
+        }
+        set spread [blocks_tekra spread -- {*}$offsets]
+        puts "comparator_offset_mean_v = [dict get $spread mean]"
+        dict set model comparator_sigma_v [dict get $spread sigma]
     }
-    set spread [blocks_tekra spread -- {*}$offsets]
-    puts "comparator_offset_mean_v = [dict get $spread mean]"
-    dict set model comparator_sigma_v [dict get $spread sigma]
 
     # PARAMETERS
-    foreach name {beta1 a11 a12 gamma1 beta2 c3 a22 gamma2 comparator_delay_s comparator_sigma_v
-            comparator_offset_v noise_density} {
-        puts "model_$name = [dict get $model $name]"
+    dict for {name value} $model {
+        puts "model_$name = $value"
     }
     puts "blocks_wall_s = [expr {([clock milliseconds] - $start) / 1000.0}]"
     return $model

@@ -44,7 +44,7 @@ if {$mode eq "halfscale"} {
         puts stderr "the estimate printed no reading"
         exit 1
     }
-    set parameters [model_parameters]
+    set parameters [model_parameters 0]
     set offset [dict get $parameters comparator_offset_v]
     set record [model_run halfscale $parameters [list U_DC [expr {$udc * 0.3}] PERIODS $records NOISE 0 \
         OFFSET1 $offset OFFSET2 $offset]]

@@ -74,9 +74,7 @@ xdacr vdd 0 vcm s sb low vdd dp dn dacr
 rlp dp vcm 630k
 rln dn vcm 630k
 vrefsup vdd_ref 0 {vdd}
-iref0 ref_gate 0 5u
-xmref1 ref_gate ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmref2 iref ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xref vdd_ref iref monitor_reference
 xbias vdd 0 iref vdd vcmb vcm1 ib_ota ib_gm ib_sf ib_dac bias
 xdi vdd 0 s sb low x2p x2n ib_dac daci
 vxp x2p 0 {0.625*vdd}

@@ -11,9 +11,7 @@ vrefsup vdd_ref 0 {vdd}
 vlow low 0 0
 
 * REFERENCE
-iref0 ref_gate 0 5u
-xmref1 ref_gate ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmref2 iref ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xref vdd_ref iref monitor_reference
 
 * MONITOR AMPLIFIER
 vtrim utrim 0 dc {u_trim} ac {ac_in}

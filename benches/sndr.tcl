@@ -9,7 +9,8 @@ source [file join [pwd] benches fit.tcl]
 source [file join [pwd] benches blocks.tcl]
 source [file join [pwd] benches model.tcl]
 
-set parameters [model_parameters]
+# The comparator's sigma comes from as many fixed-seed samples as the offset row uses.
+set parameters [model_parameters 16]
 
 # OFFSETS
 # Both comparators get 3 sigma of the mismatch run, in both sign orders, on top of the

@@ -39,8 +39,8 @@ and the run that made it, and the main curves.
 
 Every figure below comes from the schematic (hand-written transistor netlists with junction
 areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
-`signoff/tekra.toml`, in the clean-clone run of `.ci/run` on 2026-12-20 unless the table says
-otherwise. `signoff/pending` says why each open row is open. The long benches run the
+`signoff/tekra.toml`, in the clean-clone run of `.ci/run` of commit 9ee804f on 2026-12-21
+unless the table says otherwise. `signoff/pending` says why each open row is open. The long benches run the
 sequencer's RTL in d_cosim behind the kit's output buffers, and wakeup, converting and powerdown
 run its gate-level netlist.
 
@@ -67,18 +67,18 @@ run its gate-level netlist.
 | int1 noise, -3 dBFS tone over noise in 20 kHz at 85 C (.noise estimate) | at least 78 dB | 78.6 dB | 78.2 dB | 79.0 dB | noise | met |
 | Enable to ready, stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | wakeup | missed, gates nothing |
 | Model agreement at 0.5 FS (model against schematic) | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | halfscale | met |
-| SNDR, -3 dBFS 3 kHz, 3 sigma offsets (model) | at least 62 dB | 74.6 dB | 74.74 dB | 74.95 dB | sndr | met |
-| SNDR, stretch (model) | at least 72 dB | 74.6 dB | 74.74 dB | 74.95 dB | sndr | met, gates nothing |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets (model) | at least 62 dB | 74.96 dB | 75.28 dB | 74.77 dB | sndr | met |
+| SNDR, stretch (model) | at least 72 dB | 74.96 dB | 75.28 dB | 74.77 dB | sndr | met, gates nothing |
 | Sequencer bench failures (Icarus, model) | at most 0 | 0 | | | sequencer | met |
 | Sequencer unknown outputs after reset (Icarus, model) | at most 0 | 0 | | | sequencer | met |
 | Sequencer routing and DRC violations (OpenROAD) | at most 0 | 0 | | | sequencer_flow | met |
 | Sequencer setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | sequencer_flow | met |
 | Sequencer hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | sequencer_flow | met |
 
-The OTA rows ask for the extracted layout, which is not drawn yet. The model, sequencer and
-flow rows come from single `signoff sim` runs of this commit's benches (the SNDR and model rows
-from the model, with parameters from block runs of the schematic at each corner), and the
-conversion row from the same halfscale runs as the model agreement. The AC fit at tt (bench dc)
+The OTA rows ask for the extracted layout, which is not drawn yet. The SNDR and model
+agreement rows come from the model, with parameters from block runs of the schematic at each
+corner. The SNDR figures are from single `signoff sim` runs after the SNDR bench moved from 8
+to 16 offset samples. The AC fit at tt (bench dc)
 gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.4037 V, kappa2 -0.4093 V and alpha -2.06e-3, with
 a misfit of 1.39 %.
 
@@ -129,8 +129,8 @@ minutes on 8 cores (`doc/cpu-time.md`).
 
 `make sequencer-tb` runs the sequencer's self-checking Icarus bench around the model, and
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its violations and
-slacks (`build/flow`). `make plots` runs the sndr bench at `PLOT_CORNER` (tt by default) and
-redraws the datasheet's plots in `doc/plots/`.
+slacks (`build/flow`). `make plots` runs the sndr bench at `PLOT_CORNER` (fast, the worst corner, by default)
+and redraws the datasheet's plots in `doc/plots/`.
 
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
 (process, supply, temperature and passives varied apart from each other), two simulations at a

@@ -34,15 +34,21 @@ d_cosim.
 
 ## Model, sequencer and flow benches
 
-These benches came after the clean-clone run above. Each figure is the CPU time (user plus
-system) of one `signoff sim ... --samples 0` run of this commit's benches, timed with
-`/usr/bin/time` while six simulations shared the 8 cores.
+These benches came after the clean-clone run above. The clean-clone `.ci/run` of commit 9ee804f
+(2026-12-21, nothing else on the machine) took 5189 s (86.5 minutes) of wall time and 33391
+CPU-s, of which the spec check took 4665 s and the fault run 377 s. The table gives each new
+run's wall time there, read from the times of its files, and the CPU time (user plus system) of
+single `signoff sim ... --samples 0` runs timed with `/usr/bin/time` while six simulations shared
+the 8 cores.
 
-| Bench | tt (s) | slow (s) | fast (s) | Note |
-|---|---|---|---|---|
-| sndr | 257 | 614 | 231 | fit, block runs for the model, two Verilator builds and runs of 65,536 periods; the fit's trim sweep alone takes about 330 s at slow |
-| halfscale | 1920 | 2272 | 1801 | as before, plus about 100 s of block runs and one model run |
-| sequencer | 2 | | | Icarus |
-| sequencer_flow | 111 | | | stock OpenROAD flow on one core, KLayout check and two timing sessions |
+| Bench | CI wall, tt / slow / fast (s) | CPU of one sim run, tt / slow / fast (s) | Note |
+|---|---|---|---|
+| sndr | 236 / 487 / 208 | 257 / 614 / 231 (8 samples); 210 / 464 / 194 (16 samples, four simulations sharing) | fit, block runs for the model, two Verilator builds and runs of 65,536 periods; the fit's trim sweep alone takes about 330 s at slow |
+| halfscale | 1670 / 1872 / 1519 | 1920 / 2272 / 1801 | as before, plus about 100 s of block runs and one model run |
+| sequencer | 2 | 2 | Icarus |
+| sequencer_flow | 119 | 111 | stock OpenROAD flow on one core, KLayout check and two timing sessions |
 
-The planted fault double_rdac_units reruns sndr at every corner in the fault check.
+The halfscale run at slow was the longest of the CI run. The planted fault double_rdac_units
+reruns sndr at every corner in the fault check. After that CI run the sndr bench moved from 8 to
+16 offset samples (about 40 s more a corner) and halfscale dropped its 8 samples, which its
+noiseless model run never used.

@@ -69,7 +69,7 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 | Supply current, converting | | 118.4 uA | | schematic, tt only |
 | Power-down current | | | 0.701 uA (fast) | schematic |
 | Enable to ready | 3.975 us | 3.975 us | 3.976 us | schematic |
-| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.6 dB | 74.6 dB | 74.95 dB | model |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.77 dB | 74.96 dB | 75.28 dB | model |
 | Input-referred noise of int1 at 85 C, -3 dBFS over noise in 20 kHz | 78.2 dB | 78.6 dB | 79.0 dB | .noise estimate, schematic |
 | Comparator offset, 3 sigma about the mean | 21.4 mV | 24.9 mV | 24.9 mV | schematic, 16 samples a corner |
 
@@ -90,10 +90,10 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 Source: schematic means the hand-written transistor netlists with junction areas and estimated
 wire loads. Runs:
 
-- CI: the clean-clone `.ci/run` of the transistor rows on 2026-12-20 (74 minutes), before the
-  model and the sequencer's bench and flow were added. The circuits have not changed since.
+- CI: the clean-clone `.ci/run` of commit 9ee804f on 2026-12-21 (86.5 minutes on 8 cores,
+  SIGNOFF PASS). Its transistor figures equal those of the run before the model was added.
 - sim: single `signoff sim signoff/tekra.toml BENCH --corner C --samples 0` runs of this
-  commit's benches on 2026-12-20.
+  commit's benches on 2026-12-21, after the SNDR bench moved from 8 to 16 offset samples.
 
 | Row | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
@@ -102,20 +102,20 @@ wire loads. Runs:
 | effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.219, 0.213 V | 0.172, 0.168 V | 0.273, 0.233 V | schematic | CI, control |
 | effective_control_mismatch, 4 samples | at most 0.4 V | 0.202 to 0.227 V | | | schematic | CI, control |
 | dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.056, 0.002, 0.062, 0.035 % | | | schematic | CI, dc |
-| conversion, 0.5 FS | at most 0.3 % FS | 0.024 % | 0.028 % | 0.029 % | schematic | sim, halfscale |
-| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | model against schematic | sim, halfscale |
+| conversion, 0.5 FS | at most 0.3 % FS | 0.024 % | 0.028 % | 0.029 % | schematic | CI, halfscale |
+| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | model against schematic | CI, halfscale |
 | ota_loop_pm | at least 55 deg | 74.5 | 83.3 | 66.8 | schematic (extracted asked, not drawn) | CI, ota_loop |
 | ota_cm_pm | at least 50 deg | 74.2 | 75.7 | 72.9 | schematic (extracted asked, not drawn) | CI, ota_cm |
 | gmc_cm_pm | at least 50 deg | 57.6 | 62.7 | 53.9 | schematic | CI, gmc_cm |
 | wakeup_time | at most 5 us | 3.975 us | 3.976 us | 3.975 us | schematic | CI, wakeup |
 | wakeup_valid (early ready) | at most 0 ns | 0 | 0 | 0 | schematic | CI, wakeup |
 | powerdown_current | at most 1 uA | | | 0.701 uA | schematic | CI, powerdown |
-| sndr | at least 62 dB | 74.6 dB | 74.74 dB | 74.95 dB | model | sim, sndr |
-| sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | sim, sequencer |
-| sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | sim, sequencer |
-| sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | sim, sequencer_flow |
-| sequencer_setup, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | routed layout of the sequencer | sim, sequencer_flow |
-| sequencer_hold, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | routed layout of the sequencer | sim, sequencer_flow |
+| sndr | at least 62 dB | 74.96 dB | 75.28 dB | 74.77 dB | model | sim, sndr |
+| sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | CI, sequencer |
+| sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | CI, sequencer |
+| sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | CI, sequencer_flow |
+| sequencer_setup, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | routed layout of the sequencer | CI, sequencer_flow |
+| sequencer_hold, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | routed layout of the sequencer | CI, sequencer_flow |
 
 The project's own rows (schematic, CI): follower gain 0.860, 0.864, 0.857 (at least 0.8);
 follower gain spread 1.01, 1.16, 0.90 % (at most 5 %); follower output 0.352, 0.219, 0.481 V
@@ -133,7 +133,7 @@ its fill and are listed as an open item.
 
 | Row | Goal | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| sndr_stretch | at least 72 dB | 74.6 dB | 74.74 dB | 74.95 dB | model |
+| sndr_stretch | at least 72 dB | 74.96 dB | 75.28 dB | 74.77 dB | model |
 | wakeup_time_stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | schematic, missed |
 
 ## Curves
@@ -153,7 +153,7 @@ plot is missing because the layout is not drawn.
 The sndr row runs the model over 65,536 clock periods (tone bin 49, 61 Hz resolution) with a
 -3 dBFS 3 kHz input, and reads its decisions through the estimator of the transistors' AC fit
 at the same corner, not through the model's own parameters. Both comparators carry 3 sigma of a
-fixed-seed mismatch run (8 samples) in both sign orders, and the worse SNDR is kept. The input
+fixed-seed mismatch run (16 samples, as many as the offset row) in both sign orders, and the worse SNDR is kept. The input
 noise of int1 enters as seeded white noise at the density that .noise gives at the corner's
 temperature. ngspice has no periodic noise analysis, so this is an estimate, and it sets most
 of the in-band floor.

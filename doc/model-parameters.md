@@ -84,3 +84,5 @@ be -0.4138 V (+1.2 %). The int1 DC gain from the trim sweep (1201) agrees with b
 
 The block runs took 74 to 75 CPU-s (76 to 77 s wall) at each corner, with two corners
 running at a time. The eight mismatch samples of the offset search take about 4.5 s each.
+The sndr bench now runs 16 samples, as many as the comparator offset row, and halfscale runs
+none, because its model run is noiseless and takes the nominal offset.
