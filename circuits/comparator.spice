@@ -3,10 +3,10 @@
 * STRONGARM
 * en opens the foot of the tail instead of gating clk. With en low the precharge keeps
 * toggling on nodes that are already high, so the running clock draws nothing from vdd.
-XMf foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u      ; twice the tail width, so the foot adds little drop
-XMt tail clk foot vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u      ; low drop so the pair keeps overdrive at 1.08 V, -40 C
-XMip dip inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u       ; 2 um2 per side for the offset budget
-XMin din inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u       ; matches XMip
+XMf foot en vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u      ; twice the tail width, so the foot adds little drop
+XMt tail clk foot vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u      ; low drop so the pair keeps overdrive at 1.08 V, -40 C
+XMip dip inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u       ; 2 um2 per side for the offset budget
+XMin din inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u       ; matches XMip
 XMnp lp ln dip vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         ; latch offset seen through the pair gain
 XMnn ln lp din vss sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         ; matches XMnp
 XMpp lp ln vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u         ; latch offset seen through the pair gain

@@ -25,8 +25,8 @@ XCcn cn vss cap_cmim w=10u l=10u  $ holds the cascode gate against switching kic
 * STEERED SINK
 XMta ta ib vss vss sg13_lv_nmos w=2.4u l=4u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  $ 2.4 uA, half of I_dac2
 XMtb tb ib vss vss sg13_lv_nmos w=2.4u l=4u ng=1 ad=0.82p as=0.82p pd=5.48u ps=5.48u  $ matches XMta
-XMca ca cn ta vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode keeps the output resistance high
-XMcb cb cn tb vss sg13_lv_nmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches XMca
+XMca ca cn ta vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ cascode keeps the output resistance high
+XMcb cb cn tb vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ matches XMca
 XMsap outp gap ca vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ switch in triode, small drop
 XMsan outn gan ca vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches XMsap
 XMsbp outp s cb vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches XMsap

@@ -23,11 +23,11 @@ XMki1 pk pkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMki2 pk pkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u       ; inverter
 
 * DRIVERS
-XMh hv enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u        ; header, half the pull-up resistance budget
-XMup dp a1 hv vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u         ; pull-up, in series with the header below 630 Ohm at 1.08 V
-XMdp dp sb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u           ; pull-down below 630 Ohm at 1.08 V, -40 C
-XMun dn a2 hv vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u         ; matches XMup
-XMdn dn s vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u            ; matches XMdp
+XMh hv enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u        ; header, half the pull-up resistance budget
+XMup dp a1 hv vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u         ; pull-up, in series with the header below 630 Ohm at 1.08 V
+XMdp dp sb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u           ; pull-down below 630 Ohm at 1.08 V, -40 C
+XMun dn a2 hv vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u         ; matches XMup
+XMdn dn s vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u            ; matches XMdp
 XMzp dp enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u          ; holds dp low in power-down, no load then
 XMzn dn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u          ; matches XMzp
 
