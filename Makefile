@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer sequencer-tb clock flow plots test signoff check dc crossed crossed-runs tolerance clean
+.PHONY: all sequencer sequencer-tb clock flow plots test signoff check dc crossed crossed-runs tolerance trtol clean
 
 all: sequencer clock
 
@@ -79,6 +79,31 @@ build/tolerance/%.log:
 	-$(SIGNOFF) sim $(if $(filter tekra,$(subst .,,$(suffix $*))),signoff/tekra.toml,benches/tolerance.toml) \
 	    $(basename $*) --corner tt $(TOLERANCE_AT_$(basename $*)) --samples 0 --out build/tolerance/$* > $@.part 2>&1; \
 	    echo "exit = $$?" >> $@.part
+	mv $@.part $@
+
+# TRTOL STUDY
+# The long benches at every corner with trtol 1, the step control that ngspice forces on a deck
+# with XSPICE devices (benches/trtol1.toml), and at the sign-off's trtol of 7 (signoff/tekra.toml).
+TRTOL_CASES = $(foreach corner,tt slow fast,control_dc.$(corner) control_sine.$(corner) halfscale.$(corner)) dc_low.tt
+TRTOL_LOGS = $(foreach case,$(TRTOL_CASES),$(foreach config,tekra trtol1,build/trtol/$(case).$(config).log))
+TRTOL_JOBS ?= 4
+TRTOL_BENCH_control_dc = control --at fin=0
+TRTOL_BENCH_control_sine = control --at fin=20000
+TRTOL_BENCH_halfscale = halfscale
+TRTOL_BENCH_dc_low = dc --at udc=-0.9
+trtol_word = $(word $(1),$(subst ., ,$(2)))
+
+trtol: sequencer clock
+	$(MAKE) -j$(TRTOL_JOBS) $(TRTOL_LOGS)
+	grep -H 'state_peak_v\|ready_us\|error_pct_fs\|model_gap_pct_fs\|cpu_s\|exit' $(TRTOL_LOGS)
+
+build/trtol/%.log:
+	@mkdir -p build/trtol
+	-/usr/bin/time -f 'cpu_s = %U %S' -o build/trtol/$*.time \
+	    $(SIGNOFF) sim $(if $(filter tekra,$(call trtol_word,3,$*)),signoff/tekra.toml,benches/trtol1.toml) \
+	    $(TRTOL_BENCH_$(call trtol_word,1,$*)) --corner $(call trtol_word,2,$*) \
+	    --samples 0 -j 1 --out build/trtol/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	cat build/trtol/$*.time >> $@.part
 	mv $@.part $@
 
 clean:

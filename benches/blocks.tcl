@@ -75,7 +75,7 @@ proc blocks_simulate_with {header name body} {
 # the followers. The monitor resistors are made noiseless so that .noise reads int1 alone.
 set blocks_int1 {
 * OPTIONS
-.param rs_mon=2k u_trim=@TRIM@ ac_in=1 ac_dac=0 ac_x2=0
+.param u_trim=@TRIM@ ac_in=1 ac_dac=0 ac_x2=0
 
 * FORCE
 vsup vdd 0 {vdd}

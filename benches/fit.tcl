@@ -40,7 +40,8 @@ op
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
 let vg = (v(xint1.vgp) + v(xint1.vgn)) / 2
-echo "operating_point x1 = $&x1 x2 = $&x2 ota_input_cm = $&vg"
+let source = @rsp[resistance]
+echo "operating_point x1 = $&x1 x2 = $&x2 ota_input_cm = $&vg source = $&source"
 ac dec 20 500 50k
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
@@ -53,12 +54,16 @@ foreach {name drive} {input ac_in dac1 ac_dac dac2 ac_x2} {
     simulate ac_$name [string map [list @TRIM@ $trim @DRIVE@ $drive @NAME@ $name] $ac]
 }
 set handle [open [file join $dir ac_input.log]]
-regexp {operating_point x1 = (\S+) x2 = (\S+) ota_input_cm = (\S+)} [read $handle] -> x1 x2 ota_cm
+if {![regexp {operating_point x1 = (\S+) x2 = (\S+) ota_input_cm = (\S+) source = (\S+)} [read $handle] -> x1 x2 ota_cm source]} {
+    puts stderr "the fit's input run printed no operating point"
+    exit 1
+}
 close $handle
 puts "fit_trim_mv = [expr {$trim * 1e3}]"
 puts "fit_x1_mv = [expr {$x1 * 1e3}]"
 puts "fit_x2_mv = [expr {$x2 * 1e3}]"
 puts "fit_ota_input_cm_v = $ota_cm"
+puts "fit_source_ohm = $source"
 
 # DAC LEVELS
 # Block runs at this corner: the dacr drivers into their Rdac loads, and the daci sink fed by

@@ -3,7 +3,7 @@
 * reset released, as they sit during conversion apart from the control. Series sources at
 * the Rdac ends and a current source across x2 insert the two control excitations, and the
 * input reaches the IP through the monitor amplifier's source impedance.
-.param rs_mon=2k u_trim=0 ac_in=0 ac_dac=0 ac_x2=0
+.param u_trim=0 ac_in=0 ac_dac=0 ac_x2=0
 
 * SUPPLIES
 vsup vdd 0 {vdd}

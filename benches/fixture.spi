@@ -1,5 +1,5 @@
 * CONVERTER FIXTURE
-.param period=250n t_en=0.5u full_scale=0.3 rs_mon=2k iref_nom=5u
+.param period=250n t_en=0.5u full_scale=0.3 iref_nom=5u
 .param phase={fin == 0 ? 1.5707963268 : 0}
 
 * SUPPLIES
@@ -24,6 +24,7 @@ xmref2 iref_out ref_gate vdd_ref vdd_ref sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as
 viref iref_out iref 0
 
 * MONITOR AMPLIFIER
+.include monitor.spi
 bup up_src 0 v = v(vcm) + 0.5*{full_scale}*{udc}*sin(2*pi*{fin}*time + {phase})
 bun un_src 0 v = v(vcm) - 0.5*{full_scale}*{udc}*sin(2*pi*{fin}*time + {phase})
 rsp up_src inp {rs_mon}

@@ -6,7 +6,7 @@ set dir $env(SIGNOFF_DIR)
 proc deck_text {name body} {
     global env root dir
     return [join [list "Tekra $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-        ".include $root/circuits/int1.spice" ".include $root/benches/reference.spi" \
+        ".include $root/circuits/int1.spice" ".include $root/benches/monitor.spi" \
         [string map [list @DIR@ $dir @ROOT@ $root @PDK@ $env(PDK_ROOT)] $body] ".end"] \n]
 }
 

@@ -31,11 +31,16 @@ XRdacn5 dacn4 dacn5 vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
 XRdacn6 dacn5 vgp vss rppd w=0.5u l=206.5u b=0  $ 105 kOhm unit, Rdac = 3 Rin
 
 * T-NETWORK
-XRtap tp tnp vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm series arm, ten segments of one serpentine
-XRtbp tnp vgn vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm arm into the virtual ground
-XRtan tn tnn vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm series arm, ten segments of one serpentine
-XRtbn tnn vgp vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm arm into the virtual ground
-XRshunt tnp tnn vss rppd w=0.5u l=49.5u b=0  $ 25 kOhm shunt sets alpha = -2e-3 at a follower gain of 0.85
+* Each arm is two straight 525 kOhm units, so that the four arms can be interleaved.
+XRtap1 tp tpa vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, two make the 1.05 MOhm series arm
+XRtap2 tpa tnp vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, two make the 1.05 MOhm series arm
+XRtbp1 tnp tpb vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, arm into the virtual ground
+XRtbp2 tpb vgn vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, arm into the virtual ground
+XRtan1 tn tna vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, matches the tp side
+XRtan2 tna tnn vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, matches the tp side
+XRtbn1 tnn tnb vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, matches the tp side
+XRtbn2 tnb vgp vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, matches the tp side
+XRshunt tnp tnn vss rppd w=0.5u l=49.5u b=0  $ 25 kOhm shunt sets alpha = -2e-3 at a follower gain of 0.85, same width as the arms
 
 * RESET
 XMri rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic inverter, no static load

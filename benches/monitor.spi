@@ -1,3 +1,9 @@
+* MONITOR AMPLIFIER
+* The source impedance of each output of the monitor amplifier. The fit, the block runs and the
+* converter fixture all use this one value, so the estimator's gain holds for a source within
+* the range given in the datasheet.
+.param rs_mon=2k
+
 * MONITOR REFERENCE
 * The monitor's 5 uA reference, a PMOS mirror on its own supply, so that the IP's supply
 * carries only what the IP draws.
