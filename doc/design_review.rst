@@ -265,3 +265,111 @@ closing them.
        in power-down. The wakeup bench starts from the powered-down operating point.
      - ``wakeup_time`` and ``wakeup_valid`` at every corner, ``powerdown_current``;
        ``doc/failures/wakeup-operating-point.md``
+
+Fourth reading
+--------------
+
+The design that met every row on the schematic and the model was read block by block, with short
+schematic runs of its own beside the reading, and the plan for the work that follows was read
+against it. The rows below are the faults it showed and the fixes that went into the design.
+None of them was caught by a row before, so each fix comes with the row or bench case that
+would have caught it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At fast, 1 to 3 us after en fell at the end of a burst, the supply current was above 1 uA
+       for about 9 us. x1 and x2 floated near 0.45 V, the followers stayed on, and their current
+       ran through the T-network and Rin into the monitor's outputs. The power-down bench never
+       enabled the part.
+     - high
+     - x1 and x2 are pulled to vss on enb inside the OTA and the follower block, so both states
+       and the follower outputs are low within about 1 us of en falling.
+     - ``powerdown_current`` at fast, cold and after a burst at 0.9 full scale
+   * - 31
+     - The OTA's CMFB sense pairs steered fully beyond about 50 mV per side, so the x1 common
+       mode followed the higher output: 111 mV low at slow with x1 at -0.3 V.
+     - high
+     - x1p and x1n are averaged through two 1 MOhm rppd resistors, each bypassed by a small
+       cap_cmim, into one undegenerated sense pair.
+     - Project row ``ota_cm_swing`` at every corner, ``ota_cm_pm``, ``int1_noise``
+   * - 32
+     - gmc's cascode gates sat at the input common mode, so the input pair and its tails had no
+       saturation margin. At slow the low-side tail fell to 37 mV at x1 = 0.3 V against a Vdsat
+       of 0.14 V, and Gm2 ranged from 0.37 to 1.86 times its value at zero.
+     - high
+     - A stack budget per corner, with the input pair, the tails and the cascode reworked as
+       GMC_FIX.
+     - Project row ``gmc_gm_flat`` at every corner, ``gmc_cm_pm``
+   * - 33
+     - The model's Gm2 curve came from gmc driven by ideal sources symmetric about vcm1, a drive
+       the loop never gives. The OTA-driven curve was 14 % and 49 % higher at 0.173 and 0.3 V.
+     - medium
+     - The block run takes the curve from int1 driving gmc, over plus and minus 0.3 V.
+     - ``sndr``, ``model_agreement``, ``tests/test_blocks.py``
+   * - 34
+     - The wake-up bench judged bias settling as 2 % of a gate voltage (6 to 12 % of the
+       current), ran one phase of en against the clock, and never restarted from a short sleep.
+     - medium
+     - Each bias line's band is the voltage step for 2 % more reference current, taken in the
+       same deck. The two polarity runs take the worst phase and en rising with clk high, and
+       one of them restarts after 2 us of sleep.
+     - ``wakeup_time`` and ``wakeup_valid`` at every corner, every case
+   * - 35
+     - The T-network arms were single serpentines and the OTA's degeneration and CMFB resistors
+       set their ratios through bend corrections, so none of them could be drawn common-centroid
+       with the units they must match.
+     - medium
+     - Each T arm is two straight 525 kOhm units. The OTA's resistors are whole numbers of one
+       20 kOhm unit.
+     - ``ota_cm_pm``, the CM offset in ``ota_cm``, and the layout of the first integrator
+   * - 36
+     - Multi-finger devices carried single-finger junction areas and perimeters (XM1p, 12
+       fingers: 32.64p against the kit's 18.2p drain and 20.6p source).
+     - medium
+     - Every multi-finger device carries the kit's finger formula.
+     - Every row, rerun after the change
+   * - 37
+     - The monitor's source impedance was written in three benches, and the pin table gave none,
+       though the estimator's gain moves by about Rs/212 kOhm.
+     - medium
+     - One parameter, ``rs_mon`` in ``benches/monitor.spi``. Every fit prints the value it
+       assumed, and the datasheet gives the allowed range.
+     - ``fit_source_ohm`` in ``dc``, ``halfscale`` and ``sndr``
+   * - 38
+     - At 64 steps a period the model applied the comparator's 0.59 ns decision delay as 3.9 ns.
+     - low
+     - MODEL_DELAY_FIX
+     - ``sndr``, ``tests/test_model_commands.py``
+   * - 39
+     - A replica bias on gmc's cascodes moves the input's drain, not the low-side tail, which is
+       the input's source, so it cannot close the stack at both slow and fast.
+     - high
+     - Row 32: the levers that move the source.
+     - Project row ``gmc_gm_flat``
+   * - 40
+     - Degenerating the OTA's CMFB pairs would divide their Gm by four or five and multiply the
+       static CM error, 13 to 15 mV, as much.
+     - medium
+     - Row 31: averaging into one undegenerated pair.
+     - ``ota_cm_swing``, CM offset in ``ota_cm``
+   * - 41
+     - Three more wake-up cases would add about 23 CPU-minutes and rerun under the planted fault,
+       and device probes would fail on the extracted OTA.
+     - medium
+     - Row 34: the cases are folded into the two polarity runs and the judge reads node
+       voltages only.
+     - CPU time of ``wakeup`` in the closing note
+   * - 42
+     - ngspice lowers trtol to 1 in any deck with an XSPICE device, so the long benches ran at
+       trtol 1 while the tolerance study said 7 and never moved trtol.
+     - medium
+     - TRTOL_FIX
+     - ``doc/tolerance-study.md``, ``make trtol``

@@ -88,7 +88,7 @@ a misfit of 1.39 %.
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | supply |
 | vss | supply | 0 V | ground |
-| inp, inn | input | vcm plus and minus 150 mV | differential input, 300 mV full scale, from the monitor amplifier |
+| inp, inn | input | vcm plus and minus 150 mV | differential input, 300 mV full scale, from the monitor amplifier through 2 kOhm (1.5 to 2.5 kOhm) on each side |
 | vcm | output | vdd/2, vss in power-down | common mode for the monitor amplifier's output, draws no DC current |
 | iref | input | 5 uA into the pin | reference current, sourced from vdd; pulled to vdd in power-down |
 | clk | input | 4 MHz, CMOS | conversion clock |
@@ -101,6 +101,7 @@ a misfit of 1.39 %.
 | Parameter | Design value at tt | Set by |
 |---|---|---|
 | Clock, period | 4 MHz, 250 ns | bench |
+| Monitor source impedance | 2 kOhm per input, 1.5 to 2.5 kOhm | bench, `benches/monitor.spi`, assumed by the fit |
 | Band, oversampling ratio | 20 kHz, 100 | |
 | Full scale | 300 mV differential amplitude | |
 | State bound | 400 mV differential | |
