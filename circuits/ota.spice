@@ -19,21 +19,21 @@ XMpb pb pb sdb vdd sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=2
 
 * INPUT STAGE
 * Flicker noise sets the areas here: the pair is large, and the loads are long,
-* large and degenerated so that their gm stays low. The CMFB steers only a quarter
+* large and degenerated so that their gm stays low. The CMFB steers only a fifth
 * of the load current, which keeps its gate capacitance and pole small.
-XMt tail ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 16 uA tail, 8 fingers
-XM1p s1p inp tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u  $ 384 um2 for flicker noise, long for a low threshold at -40 C
-XM1n s1n inn tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=32.64p as=32.64p pd=192.7u ps=192.7u  $ matches XM1p
-XMlp s1p pb slp vdd sg13_lv_pmos w=36u l=8u ng=3 ad=12.24p as=12.24p pd=72.68u ps=72.68u  $ 6 uA fixed load, three diode fingers
-XMln s1n pb sln vdd sg13_lv_pmos w=36u l=8u ng=3 ad=12.24p as=12.24p pd=72.68u ps=72.68u  $ matches XMlp
-XMfp s1p cmx sfp vdd sg13_lv_pmos w=20u l=1u ng=1 ad=6.80p as=6.80p pd=40.68u ps=40.68u  $ 2 uA CMFB share of the load, wide and short so cmx sits high above the sense-pair floor
-XMfn s1n cmx sfn vdd sg13_lv_pmos w=20u l=1u ng=1 ad=6.80p as=6.80p pd=40.68u ps=40.68u  $ matches XMfp
+XMt tail ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u  $ 16 uA tail, 8 fingers
+XM1p s1p inp tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u  $ 384 um2 for flicker noise, long for a low threshold at -40 C
+XM1n s1n inn tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u  $ matches XM1p
+XMlp s1p pb slp vdd sg13_lv_pmos w=36u l=8u ng=3 ad=8.64p as=8.64p pd=49.44u ps=49.44u  $ 6 uA fixed load, three diode fingers
+XMln s1n pb sln vdd sg13_lv_pmos w=36u l=8u ng=3 ad=8.64p as=8.64p pd=49.44u ps=49.44u  $ matches XMlp
+XMfp s1p cmx sfp vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ 1.7 uA CMFB share of the load, two 10 um fingers, wide and short so cmx sits high above the sense-pair floor
+XMfn s1n cmx sfn vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ matches XMfp
 
 * OUTPUT STAGE
-XM2p outp s1p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=13.6p as=13.6p pd=80.68u ps=80.68u  $ 18 uA, wide for gm against the feedback load, 1 um for gain
-XM2n outn s1n vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=13.6p as=13.6p pd=80.68u ps=80.68u  $ matches XM2p
-XMsp outp ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ 18 uA sink, 9 fingers
-XMsn outn ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=6.12p as=6.12p pd=36.68u ps=36.68u  $ matches XMsp
+XM2p outp s1p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u  $ 18 uA, wide for gm against the feedback load, 1 um for gain
+XM2n outn s1n vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u  $ matches XM2p
+XMsp outp ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u  $ 18 uA sink, 9 fingers
+XMsn outn ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u  $ matches XMsp
 
 * COMPENSATION
 XRzp s1p zp vss rppd w=1u l=24u b=0  $ 6 kOhm puts the zero in the left half-plane near the output pole
@@ -42,25 +42,33 @@ XCcp zp outp cap_cmim w=34u l=34u  $ 1.75 pF Miller cap sets the loop bandwidth
 XCcn zn outn cap_cmim w=34u l=34u  $ matches XCcp
 
 * COMMON-MODE FEEDBACK
-XMct1 ct1 ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 uA tail of the outp sense pair
-XMct2 ct2 ib vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 uA tail of the outn sense pair
-XMc1 cmx cmsp ct1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sense device, short for gm, CM loop near 1 MHz
-XMc2 cmy vcm1 ct1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ reference device, matches XMc1
-XMc3 cmx cmsn ct2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ sense device, matches XMc1
-XMc4 cmy vcm1 ct2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ reference device, matches XMc1
-XMcx cmx cmx scx vdd sg13_lv_pmos w=22u l=1u ng=1 ad=7.48p as=7.48p pd=44.68u ps=44.68u  $ 2.2 uA diode, 10 % wider than XMfp so the CMFB pair balances with the fixed loads
-XMcy cmy cmy scy vdd sg13_lv_pmos w=22u l=1u ng=1 ad=7.48p as=7.48p pd=44.68u ps=44.68u  $ matches XMcx
+* x1 is averaged onto cma and sensed by one pair, so the sense stays linear over
+* the whole swing. The bypass caps hold the averaging pole off the CM crossing.
+XRap cmsp cma vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm, costs the OTA about 1 dB of DC gain
+XRan cmsn cma vss rppd w=0.5u l=206.09u b=9  $ matches XRap
+XCap cma cmsp cap_cmim w=14u l=14u  $ 0.3 pF, 8 to 9 deg more CM phase margin than 0.15 pF
+XCan cma cmsn cap_cmim w=14u l=14u  $ matches XCap
+XMct ct ib vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ 4 uA tail, two diode fingers
+XMc1 cmx cma ct vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ sense device, 4 um fingers at 1 uA each, short for gm, CM loop near 1 MHz
+XMc2 cmy vcm1 ct vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ reference device, matches XMc1
+XMcx cmx cmx scx vdd sg13_lv_pmos w=30u l=1u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u  $ 2 uA diode, three fingers of XMfp's, so the loads take 1.7 uA and the pair balances with the fixed loads
+XMcy cmy cmy vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ narrow, so the reference drain sits near cmx without degeneration
 
 * LOAD DEGENERATION
 * Source resistors lower the loads' effective gm and with it their flicker noise
-* at the pair's input. Each diode sees the resistance of the devices it feeds.
-XRdb vdd sdb vss rppd w=1u l=76.34u b=2  $ 60 kOhm for the 2 uA diode, three load resistors in series
-XRlp vdd slp vss rppd w=1u l=77u b=0  $ 20 kOhm, 0.12 V at 6 uA
+* at the pair's input. Every resistor here is a whole number of one 20 kOhm unit,
+* so that the ratios hold in a common-centroid layout.
+XRdb1 vdd db1 vss rppd w=1u l=77u b=0  $ 20 kOhm unit, three for the 2 uA diode
+XRdb2 db1 db2 vss rppd w=1u l=77u b=0  $ 20 kOhm unit
+XRdb3 db2 sdb vss rppd w=1u l=77u b=0  $ 20 kOhm unit
+XRlp vdd slp vss rppd w=1u l=77u b=0  $ 20 kOhm unit, 0.12 V at 6 uA
 XRln vdd sln vss rppd w=1u l=77u b=0  $ matches XRlp
-XRfp vdd sfp vss rppd w=1u l=76.5u b=1  $ 40 kOhm, 80 mV at 2 uA
-XRfn vdd sfn vss rppd w=1u l=76.5u b=1  $ matches XRfp
-XRcx vdd scx vss rppd w=1u l=69.5u b=1  $ 36 kOhm, scaled with XMcx
-XRcy vdd scy vss rppd w=1u l=69.5u b=1  $ matches XRcx
+XRfp1 vdd fp1 vss rppd w=1u l=77u b=0  $ 20 kOhm unit, two make 70 mV at 1.7 uA
+XRfp2 fp1 sfp vss rppd w=1u l=77u b=0  $ 20 kOhm unit
+XRfn1 vdd fn1 vss rppd w=1u l=77u b=0  $ matches XRfp1
+XRfn2 fn1 sfn vss rppd w=1u l=77u b=0  $ matches XRfp2
+XRcx1 vdd cx1 vss rppd w=1u l=77u b=0  $ 20 kOhm unit, two as for the CMFB loads
+XRcx2 cx1 scx vss rppd w=1u l=77u b=0  $ 20 kOhm unit
 
 * LOAD GATE BOOST
 * pb is left free in power-down and pulled down hard at enable until a small
@@ -69,6 +77,6 @@ XMq q pb vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMqs q ib vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 uA threshold for the replica
 XMqd q en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the boost off in power-down, logic size
 XMw pb q w vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ boost switch, short for a clean turn-off
-XMws w ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 16 uA boost sink, 8 fingers
+XMws w ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u  $ 16 uA boost sink, 8 fingers
 
 .ends ota

@@ -1,8 +1,8 @@
-# ota: x1 common mode moves with a large differential swing (open)
+# ota: x1 common mode moves with a large differential swing (fixed)
 
-## What fails
+## What failed
 
-In the start-up run, once rst falls and x1 integrates a 0.9 full-scale input with the DACs parked, the x1 common mode leaves the 30 mV band around vcm1 when the differential x1 passes about 0.2 V.
+In the start-up run, once rst fell and x1 integrated a 0.9 full-scale input with the DACs parked, the x1 common mode left the 30 mV band around vcm1 when the differential x1 passed about 0.2 V.
 
 | Corner | Largest error, abs(x1) below 0.1 V | below 0.2 V | below 0.3 V |
 |---|---|---|---|
@@ -10,12 +10,26 @@ In the start-up run, once rst falls and x1 integrates a 0.9 full-scale input wit
 | slow | 10 mV | 30 mV | 73 mV |
 | fast | 14 mV | 23 mV | 43 mV |
 
-x1 is expected to reach about 0.3 V in conversion at 0.9 full scale, and the wakeup bench holds the x1 common mode to 30 mV until the end of its run.
+The DC bench ota_swing (int1 closed at DC by 21 MOhm across each C1, loaded by gmc and comparator 1) showed the same at slow: the common mode was 14 mV low at x1 = 0 and 110 mV low at x1 = -0.3 V and +0.3 V, with the outputs at 0.411 and 0.711 V. At x1 = 0.3 V differential x1 is expected in conversion at 0.9 full scale.
 
 ## Cause
 
-Each output has its own CMFB pair with a 2 uA tail, and the pairs run in weak inversion. At 0.1 V or more per side one pair is fully steered one way and the other pair the other way, so the sum of the sense currents no longer changes with the common mode and the CMFB loses its gain. We have not checked whether the OTA before the start-up changes behaved the same way.
+Each output had its own CMFB pair (XMc1 to XMc4, 4 um by 1 um on a 2 uA tail, no degeneration). The pairs run in weak inversion and are fully steered at about 50 mV per side. Beyond that, one pair takes its whole tail into cmx and the other none, so the sum no longer moves with the lower output. The CMFB then follows the higher output, and the common mode falls by about half of the swing beyond 50 mV per side.
 
-## Next steps
+## Fix
 
-- Give the sense pairs a wider linear range (source degeneration or a larger overdrive), then recheck ota_cm phase margin and the CM offset.
+x1p and x1n are averaged onto one node (cma) through two matched 1.05 MOhm rppd resistors, each bypassed by a 0.3 pF cap_cmim, and cma drives one undegenerated pair on a 4 uA tail. The pair sees only the common mode, so it stays in its linear range at any differential swing. At 1 MOhm or more the averaging resistors cost the OTA about 1 dB of DC gain. Degenerating the two pairs instead would have divided their Gm by four or five and multiplied the static error as much.
+
+The bypass caps are needed because the averaging node would otherwise put a pole near the 1 MHz CM crossing. With 0.15 pF the CM phase margin was 58 to 64 deg, and 0.3 pF brings it to 67 to 72 deg.
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| x1 common mode error, worst over x1 within 0.3 V | 1.6 mV | 2.1 mV | 0.3 mV | ota_swing (cm_error_mv) |
+| same within 0.4 V (0.2 V per side) | 1.6 mV | 2.1 mV | 0.3 mV | ota_swing (cm_error_wide_mv) |
+| error at x1 = 0 | -1.6 mV | -2.1 mV | -0.3 mV | ota_swing (cm_offset_mv) |
+| OTA DC gain, x1 near 0 | 64.0 dB | 64.4 dB | 63.3 dB | ota_swing (ota_gain_db) |
+| CM loop phase margin | 69.6 deg | 71.8 deg | 67.4 deg | ota_cm |
+| differential loop phase margin | 70.8 deg | 83.6 deg | 63.7 deg | ota_loop |
+| int1 noise at 85 C | 78.60 dB | 78.20 dB | 79.04 dB | noise |
+
+The project row ota_cm_swing holds the first line to 20 mV at every corner.

@@ -14,6 +14,8 @@ The excursion itself comes from the virtual grounds. The outputs rise from vss a
 
 The CMFB loads are 20 um by 1 um and the CMFB diodes 22 um by 1 um (W/L from 1 to 20), with 40 kOhm of degeneration instead of 60 kOhm. cmx now sits well above its floor, so the CMFB load can roughly double when the outputs are high.
 
+The same floor holds for the averaging CMFB that replaced the two sense pairs (ota-cm-large-swing.md), because the one pair still drains into cmx and its reference device still sits at vcm1. Its diode is now three 10 um by 1 um fingers on two 20 kOhm units, and in the ota_swing bench cmx sits at 0.56 V (slow), 0.77 V (tt) and 0.98 V (fast) above a sense tail at 0.31, 0.46 and 0.61 V.
+
 The output-high clamp of the earlier attempt (a PMOS pair on the outputs feeding a mirror onto cmx) was removed. With the wider CMFB it made no difference to start-up, and its reference branch raised the power-down current at fast from 0.10 uA to 0.27 uA.
 
 | Corner | ota_cm phase margin | int1 noise at 85 C (snr_db) |
