@@ -10,7 +10,15 @@ In the start-up run, once rst fell and x1 integrated a 0.9 full-scale input with
 | slow | 10 mV | 30 mV | 73 mV |
 | fast | 14 mV | 23 mV | 43 mV |
 
-The DC bench ota_swing (int1 closed at DC by 21 MOhm across each C1, loaded by gmc and comparator 1) showed the same at slow: the common mode was 14 mV low at x1 = 0 and 110 mV low at x1 = -0.3 V and +0.3 V, with the outputs at 0.411 and 0.711 V. At x1 = 0.3 V differential x1 is expected in conversion at 0.9 full scale.
+The DC bench ota_swing (int1 closed at DC by 21 MOhm across each C1, loaded by gmc and comparator 1) showed the same. At slow the outputs sat at 0.411 and 0.711 V at x1 = -0.3 V.
+
+| Corner | Error at x1 = 0 | worst within 0.3 V | worst within 0.4 V |
+|---|---|---|---|
+| tt | -17.0 mV | 97.0 mV | 146.9 mV |
+| slow | -14.3 mV | 109.7 mV | 159.8 mV |
+| fast | -18.6 mV | 84.3 mV | 133.5 mV |
+
+At 0.3 V differential x1 is expected in conversion at 0.9 full scale.
 
 ## Cause
 
@@ -18,7 +26,7 @@ Each output had its own CMFB pair (XMc1 to XMc4, 4 um by 1 um on a 2 uA tail, no
 
 ## Fix
 
-x1p and x1n are averaged onto one node (cma) through two matched 1.05 MOhm rppd resistors, each bypassed by a 0.3 pF cap_cmim, and cma drives one undegenerated pair on a 4 uA tail. The pair sees only the common mode, so it stays in its linear range at any differential swing. At 1 MOhm or more the averaging resistors cost the OTA about 1 dB of DC gain. Degenerating the two pairs instead would have divided their Gm by four or five and multiplied the static error as much.
+x1p and x1n are averaged onto one node (cma) through two matched 1.05 MOhm rppd resistors, each bypassed by a 0.3 pF cap_cmim, and cma drives one undegenerated pair on a 4 uA tail. The pair sees only the common mode, so it stays in its linear range at any differential swing. The averaging resistors load the outputs, and at 1.05 MOhm they cost the OTA 1.0 to 1.7 dB of DC gain (65.0 to 65.5 dB before). Degenerating the two pairs instead would have divided their Gm by four or five and multiplied the static error as much.
 
 The bypass caps are needed because the averaging node would otherwise put a pole near the 1 MHz CM crossing. With 0.15 pF the CM phase margin was 58 to 64 deg, and 0.3 pF brings it to 67 to 72 deg.
 
@@ -33,3 +41,14 @@ The bypass caps are needed because the averaging node would otherwise put a pole
 | int1 noise at 85 C | 78.60 dB | 78.20 dB | 79.04 dB | noise |
 
 The project row ota_cm_swing holds the first line to 20 mV at every corner.
+
+## Start-up
+
+Each averaging resistor carries about 0.2 pF of distributed capacitance to the substrate, so cma lags the x1 common mode while x1 rises from vss after enable. In the wakeup run at slow the x1 common mode now overshoots vcm1 by about 125 mV just before rst falls (17 mV before), and it is inside 0.1 V of vcm1 2.62 us after en instead of 2.21 us. Ready follows at 3.98 us. Bypass caps of 0.6 pF brought that to 2.48 us, which supports the cause, but cost 2.6 to 3 deg of the OTA loop phase margin, so we kept 0.3 pF.
+
+| Corner | x1 common mode inside 0.1 V after en | ready after en |
+|---|---|---|
+| tt | 1.69 us | 3.98 us |
+| slow | 2.62 us | 3.98 us |
+| fast | 1.56 us | 3.98 us |
+

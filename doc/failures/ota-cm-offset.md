@@ -25,4 +25,4 @@ The reference device's drain matters at this level. It has its own diode (XMcy) 
 | 40 um | 40 um | +1.0 mV | -1.7 mV | +5.1 mV |
 | 30 um | 10 um | -1.6 mV | -2.1 mV | -0.3 mV |
 
-The last line is kept. cmy then sits 32 to 48 mV above cmx, and the static error stays within 2.1 mV at every corner.
+The last line is kept. cmy then sits 32 to 48 mV above cmx, and the static error stays within 2.1 mV at every corner. With 8 mismatch samples at tt the error at x1 = 0 has a sigma of 4.7 mV (-7.9 to +4.7 mV, 4.1 mV with the two sense pairs), and the worst error over the swing is 8.0 mV. The row is judged without mismatch.
