@@ -12,7 +12,9 @@ vrefsup vdd_ref 0 {vdd}
 .include ../build/bench/clock.spi
 rclk clk_src clk 100
 cclk clk 0 50f
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+* en falls at t_sleep and rises again at t_wake. Both defaults lie beyond every run.
+.param t_sleep=10 t_wake=20
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_sleep} {vdd} {t_sleep+1n} 0 {t_wake} 0 {t_wake+1n} {vdd})
 ren en_src en 100
 cen en 0 50f
 
