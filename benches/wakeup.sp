@@ -8,9 +8,11 @@ Tekra wake-up: enable to ready, with bias, common modes and states checked
 
 * MEASURE
 * Three wake-ups, each judged over its own window from en to the end of that burst:
-*   1  +0.9333 FS, en 1 ns after a rising clock edge, the worst phase
+*   1  +0.9333 FS, en 1 ns after a rising clock edge
 *   2  the same run after 1.9 us of sleep, en 100 ns before a rising edge with clk low
 *   3  -0.9333 FS, en rising 15 ns before clk falls
+* With clk high, en passes a pulse through the clock gate and the synchronizer counts it, so
+* case 3 has the shortest time from en to ready.
 .control
 save vdd en clk ready xdut.comp_en xdut.rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n vcm xdut.vcm1 xdut.ib_ota xdut.ib_gm xdut.ib_sf xdut.ib_dac
 
