@@ -7,9 +7,9 @@ XMpdb ib enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 
 * POWER-DOWN PULL-DOWNS
 * x2 is pulled to en rather than to vss. While converting, en sits above x2 and the gate at 0 V
-* holds the device off by the whole of x2, so it leaks under a picoampere at fast and 85 C instead
-* of about 0.4 nA, whose mismatch would offset x2 by several millivolts.
-XMzp x2p enb en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties x2 into en within 0.1 us, 3.5 pS off
+* holds the device off by the whole of x2, so it leaks 0.9 pA at fast and 85 C instead of 0.7 nA,
+* whose mismatch would offset x2 by about 7 mV.
+XMzp x2p enb en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties x2 into en within 0.1 us at fast, 3.5 pS off
 XMzn x2n enb en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ matches XMzp
 * tp and tn are left free. Held at vss, they would leave the followers at zero gate-source
 * voltage, and the leakage of those low-threshold devices adds about 0.16 uA at fast.

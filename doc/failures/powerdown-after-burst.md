@@ -19,7 +19,7 @@ to vss.
 ## Fix
 
 Two NMOS in sfbuf, gated by enb, pull x2p and x2n to en. x2 is within 2 mV of 0 V 0.1 us after
-en falls, and the current after the burst equals the cold one.
+en falls at fast, and the current after the burst equals the cold one.
 
 The pull-downs go to en rather than to vss because of their leakage while converting, when x2
 sits near vcm1 (0.825 V at fast). At fast and 85 C, over 60 mismatch samples:
