@@ -7,8 +7,10 @@ XMpdb ib enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMpdx cmx en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ clamps the CMFB gates in power-down
 XMpdp s1p en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds the output stage off in power-down
 XMpdn s1n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds the output stage off in power-down
-XMzp outp enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pulls x1 low in power-down, long for low leakage while converting
-XMzn outn enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ matches XMzp
+* x1 is emptied into en, as x2 is in sfbuf. While converting, the source sits above x1 and
+* the device leaks picoamperes, against 0.7 nA for the same device to vss at fast and 85 C.
+XMzp outp enb en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pulls x1 low in power-down, logic size
+XMzn outn enb en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ matches XMzp
 
 * BIAS
 * Every mirror is built from fingers of its diode: narrow-width effects make a
