@@ -72,7 +72,9 @@ proc blocks_simulate_with {header name body} {
 # INT1 FIXTURE
 # int1 with its next stages as in conversion: the monitor's source impedance at the input, the
 # parked dacr behind series excitation sources, and x2 held at vcm1 by sources that also drive
-# the followers. The monitor resistors are made noiseless so that .noise reads int1 alone.
+# the followers. The monitor resistors are made noiseless so that .noise reads int1 alone. For
+# the Gm2 curve x2 is instead shorted across and its common mode left to the gmc CMFB, because
+# the folded gmc needs its CMFB to balance the loads against the tails.
 set blocks_int1 {
 * OPTIONS
 .param rs_mon=2k u_trim=@TRIM@ ac_in=1 ac_dac=0 ac_x2=0
@@ -91,8 +93,7 @@ vdacp dp_rc dp dc 0 ac {ac_dac}
 vdacn dn_rc dn dc 0 ac {ac_dac} 180
 vx2 x2d 0 dc 0 ac {ac_x2}
 ecopy vcm1_copy 0 vcm1 0 1
-ex2p x2p vcm1_copy x2d 0 0.5
-ex2n x2n vcm1_copy x2d 0 -0.5
+@X2@
 
 * DUT
 xbias vdd 0 iref vdd vcm vcm1 ib_ota ib_gm ib_sf ib_dac bias
@@ -125,16 +126,17 @@ set wr_singlescale
 .endc
 }
 
-proc blocks_int1_deck {name trim measure} {
+proc blocks_int1_deck {name trim measure {x2 "ex2p x2p vcm1_copy x2d 0 0.5\nex2n x2n vcm1_copy x2d 0 -0.5"}} {
     global blocks_int1
-    simulate $name [string map [list @TRIM@ $trim @MEASURE@ $measure] $blocks_int1]
+    simulate $name [string map [list @TRIM@ $trim @X2@ $x2 @MEASURE@ $measure] $blocks_int1]
 }
 
 # INT2 FIXTURE
 # gmc driven from sources at vcm1 plus and minus half of x1, into x2 with daci, comparator 2
 # and the followers. The followers feed the T-network of an int1_rc whose virtual grounds are
-# held at the common mode that the int1 fixture found. x2 is either held by sources that read
-# the output current, or free with a current excitation across it.
+# held at the common mode that the int1 fixture found. x2 is either shorted across by a source
+# that reads the output current, its common mode left to the gmc CMFB, or free with a current
+# excitation across it.
 set blocks_int2 {
 * OPTIONS
 .param x1_trim=@TRIM@ ac_x1=0 ac_x2=0 vg_cm=@VG@
@@ -181,7 +183,7 @@ proc blocks_int2_deck {vg held name trim measure} {
     global blocks_int2
     set x2 ""
     if {$held} {
-        set x2 "vholdp x2p vcm1_copy 0\nvholdn x2n vcm1_copy 0"
+        set x2 "vhold x2p x2n 0"
     }
     simulate $name [string map [list @TRIM@ $trim @VG@ $vg @X2@ $x2 @MEASURE@ $measure] $blocks_int2]
 }
@@ -401,15 +403,27 @@ wrdata @DIR@/int1_@NAME@_ends.txt ends
     dict set model gamma1 [expr {[dict get $fit gain_dac1] * $dac1}]
 
     # INT2
-    # The Gm curve is read with x2 held. For C2 and the leak x2 is free, and because its DC
-    # gain from x1 is near 200 the x1 drive is first trimmed until x2 sits near zero.
+    # The Gm curve is read with x2 held, and x1 made by int1 from a sweep of its input trim, so
+    # that gmc sees the common mode that the OTA gives with the swing. The trim sweep reaches
+    # about 0.45 V of x1 through the int1 DC gain, and the fit takes plus and minus 0.3 V. The
+    # curve from ideal sources at vcm1 plus and minus half of x1 is printed beside it.
+    set reach [expr {0.45 / abs([dict get $int1 dc_gain])}]
+    set measure [string map [list @LOW@ [expr {$trim - $reach}] @HIGH@ [expr {$trim + $reach}] \
+        @STEP@ [expr {$reach / 150}]] {
+dc vtrim @LOW@ @HIGH@ @STEP@
+let x1 = v(x1p) - v(x1n)
+let current = i(vhold)
+wrdata @DIR@/int2_gm.txt x1 current
+}]
+    blocks_int1_deck int2_gm $trim $measure "vhold x2p x2n 0"
+    set gm [blocks_tekra driven-gm-curve $dir/int2_gm.txt --span 0.3]
     set vg [dict get $int1 vg]
-    blocks_int2_deck $vg 1 int2_gm 0 {
-dc vx1 -0.4 0.4 0.01
-let current = (i(vholdp) - i(vholdn)) / 2
-wrdata @DIR@/int2_gm.txt current
+    blocks_int2_deck $vg 1 int2_gm_ideal 0 {
+dc vx1 -0.3 0.3 0.01
+let current = i(vhold)
+wrdata @DIR@/int2_gm_ideal.txt current
 }
-    set gm [blocks_tekra gm-curve $dir/int2_gm.txt]
+    set ideal [blocks_tekra gm-curve $dir/int2_gm_ideal.txt]
     set trim [blocks_trim int2_trim [list blocks_int2_deck $vg 0] vx1 {v(x2p) - v(x2n)} 0.5e-3 10e-6]
     blocks_int2_deck $vg 0 int2 $trim {
 op
@@ -436,6 +450,9 @@ wrdata @DIR@/int2_x1.txt x2
     puts "int2_c2_f = $c2"
     puts "int2_gm_misfit_pct = [dict get $gm misfit_pct]"
     puts "int2_gm_offset_a = [dict get $gm offset_current]"
+    puts "int2_gm_g1_s = [dict get $gm g1]"
+    puts "int2_gm_ideal_g1_s = [dict get $ideal g1]"
+    puts "int2_gm_ideal_c3 = [dict get $ideal c3]"
     puts "int2_misfit_pct = [dict get $leak misfit_pct]"
     puts "int2_beta2_ac = [dict get $small gain_x1]"
     dict set model beta2 [expr {[dict get $gm g1] / $c2}]

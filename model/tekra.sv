@@ -99,35 +99,45 @@ module tekra_model #(
     random_state = 64'h9E3779B97F4A7C15 ^ 64'(SEED);
   end
 
-  // ONE PERIOD
-  // Each rising edge first integrates the period that it closes, with Heun steps. The DACs
-  // take the decision of the previous edge after the comparator's delay. Then the comparators
-  // decide on the states at this edge.
-  always @(posedge clk) begin
-    real time_in_period;
-    real control1;
-    real control2;
-    real input_v;
+  // ONE STEP
+  // A Heun step of length h with the input and both controls held.
+  task automatic advance(real h, real input_v, real control1, real control2);
     real slope1;
     real slope2;
     real trial1;
     real trial2;
+    slope1 = dx1(x1, x2, input_v, control1);
+    slope2 = dx2(x1, x2, control2);
+    trial1 = x1 + h * slope1;
+    trial2 = x2 + h * slope2;
+    x1 = x1 + 0.5 * h * (slope1 + dx1(trial1, trial2, input_v, control1));
+    x2 = x2 + 0.5 * h * (slope2 + dx2(trial1, trial2, control2));
+  endtask
+
+  // ONE PERIOD
+  // Each rising edge first integrates the period that it closes. The DACs take the decision of
+  // the previous edge once the comparator's delay has passed. The step in which that happens
+  // is split at the delay, so the DACs switch at the measured time and not at a step boundary.
+  // Then the comparators decide on the states at this edge.
+  always @(posedge clk) begin
+    real start;
+    real input_v;
 
     if (held_rst) begin
       x1 = 0.0;
       x2 = 0.0;
     end else begin
       for (int step = 0; step < STEPS; step++) begin
-        time_in_period = step * H;
-        control1 = level(held_park, time_in_period < DELAY ? applied1 : decided1);
-        control2 = level(held_park, time_in_period < DELAY ? applied2 : decided2);
+        start = step * H;
         input_v = held_u + (NOISE > 0.0 ? NOISE * $sqrt(1.0 / (2.0 * H)) * gaussian() : 0.0);
-        slope1 = dx1(x1, x2, input_v, control1);
-        slope2 = dx2(x1, x2, control2);
-        trial1 = x1 + H * slope1;
-        trial2 = x2 + H * slope2;
-        x1 = x1 + 0.5 * H * (slope1 + dx1(trial1, trial2, input_v, control1));
-        x2 = x2 + 0.5 * H * (slope2 + dx2(trial1, trial2, control2));
+        if (start < DELAY && DELAY < start + H) begin
+          advance(DELAY - start, input_v, level(held_park, applied1), level(held_park, applied2));
+          advance(start + H - DELAY, input_v, level(held_park, decided1), level(held_park, decided2));
+        end else if (start < DELAY) begin
+          advance(H, input_v, level(held_park, applied1), level(held_park, applied2));
+        end else begin
+          advance(H, input_v, level(held_park, decided1), level(held_park, decided2));
+        end
       end
     end
     applied1 = decided1;

@@ -136,6 +136,15 @@ def gm_curve_command(args):
     print(f"misfit_pct = {100 * misfit:.4g}")
 
 
+def driven_gm_curve_command(args):
+    data = records.table(args.sweep, 3)
+    g1, c3, i0, misfit = blocks.driven_gm_curve(data[:, 1], data[:, 2], args.span)
+    print(f"g1 = {g1:.8e}")
+    print(f"c3 = {c3:.8e}")
+    print(f"offset_current = {i0:.8e}")
+    print(f"misfit_pct = {100 * misfit:.4g}")
+
+
 def spread_command(args):
     mean, sigma = blocks.spread(args.values)
     print(f"mean = {mean:.8e}")
@@ -149,6 +158,10 @@ def add_block_commands(commands):
     one = commands.add_parser("gm-curve", help="g1 and c3 of a DC sweep of x1 and the output current")
     one.add_argument("sweep")
     one.set_defaults(run=gm_curve_command)
+    one = commands.add_parser("driven-gm-curve", help="g1 and c3 of a trim sweep of int1: trim, x1 and the output current")
+    one.add_argument("sweep")
+    one.add_argument("--span", type=float, default=0.3, help="largest |x1| fitted, V")
+    one.set_defaults(run=driven_gm_curve_command)
     one = commands.add_parser("spread", help="mean and sample sigma of offsets")
     one.add_argument("values", nargs="+", type=float)
     one.set_defaults(run=spread_command)

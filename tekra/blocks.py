@@ -68,6 +68,31 @@ def odd_cubic(x, current):
     return g1, g3 / g1, i0, misfit
 
 
+def driven_gm_curve(x1, current, span):
+    """odd_cubic of the points with |x1| <= span from a sweep of int1's input trim.
+
+    x1 is the state that int1 made at each trim step, so it is monotonic but not evenly spaced.
+    The sweep must reach -span and +span.
+    """
+    x1 = np.asarray(x1, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if x1.ndim != 1 or x1.shape != current.shape or x1.size < 5:
+        raise ValueError("the driven Gm sweep needs at least five (x1, current) points")
+    if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(current))):
+        raise ValueError("the driven Gm sweep holds a value that is not finite")
+    if not span > 0:
+        raise ValueError("the span must be positive")
+    steps = np.diff(x1)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("x1 does not move one way through the sweep")
+    if x1.min() > -span or x1.max() < span:
+        raise ValueError(f"x1 spans {x1.min():.3g} to {x1.max():.3g} V, short of plus and minus {span:g} V")
+    inside = np.abs(x1) <= span
+    if np.count_nonzero(inside) < 11:
+        raise ValueError("fewer than 11 points of the sweep lie within the span")
+    return odd_cubic(x1[inside], current[inside])
+
+
 def spread(values):
     """Mean and sample standard deviation of the mismatch offsets."""
     values = np.asarray(values, dtype=float)

@@ -93,6 +93,48 @@ def test_odd_cubic_rejects_garbled_sweeps(bad):
         blocks.odd_cubic(x, current)
 
 
+def driven_sweep():
+    """A trim sweep through an int1 whose gain of 1200 falls off toward its rails."""
+    trim = np.linspace(-0.45e-3, 0.45e-3, 301)
+    x1 = 0.6 * np.tanh(1200 * trim / 0.6)
+    return trim, x1, 6.15e-6 * x1 * (1 + 4.5 * x1**2)
+
+
+def test_driven_gm_curve_fits_within_the_span():
+    _, x1, current = driven_sweep()
+    current[np.abs(x1) > 0.3] = 0
+    g1, c3, i0, misfit = blocks.driven_gm_curve(x1, current, 0.3)
+    assert g1 == pytest.approx(6.15e-6, rel=1e-6)
+    assert c3 == pytest.approx(4.5, rel=1e-6)
+    assert abs(i0) < 1e-15
+    assert misfit < 1e-9
+
+
+def test_driven_gm_curve_keeps_the_sign_of_a_falling_sweep():
+    _, x1, current = driven_sweep()
+    g1, c3, _, _ = blocks.driven_gm_curve(x1[::-1], -current[::-1], 0.3)
+    assert g1 == pytest.approx(-6.15e-6, rel=1e-6)
+    assert c3 == pytest.approx(4.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short_reach", "folded", "mismatched", "span"])
+def test_driven_gm_curve_rejects_garbled_sweeps(bad):
+    _, x1, current = driven_sweep()
+    span = 0.3
+    if bad == "nan":
+        current[150] = np.nan
+    elif bad == "short_reach":
+        x1 = 0.5 * x1
+    elif bad == "folded":
+        x1 = np.abs(x1)
+    elif bad == "mismatched":
+        current = current[:-1]
+    else:
+        span = -0.3
+    with pytest.raises(ValueError):
+        blocks.driven_gm_curve(x1, current, span)
+
+
 # OFFSET SPREAD
 def test_spread_is_the_sample_sigma():
     mean, sigma = blocks.spread([1e-3, 3e-3, -2e-3, 6e-3])
@@ -129,6 +171,21 @@ def test_gm_curve_command(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["g1"] == pytest.approx(6.15e-6, rel=1e-6)
     assert found["c3"] == pytest.approx(-0.8, rel=1e-6)
+
+
+def test_driven_gm_curve_command(tmp_path, capsys):
+    np.savetxt(tmp_path / "gm.txt", np.column_stack(driven_sweep()))
+    assert main(["driven-gm-curve", str(tmp_path / "gm.txt"), "--span", "0.3"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["g1"] == pytest.approx(6.15e-6, rel=1e-6)
+    assert found["c3"] == pytest.approx(4.5, rel=1e-6)
+
+
+def test_driven_gm_curve_command_fails_on_a_two_column_file(tmp_path):
+    x1 = np.linspace(-0.4, 0.4, 81)
+    np.savetxt(tmp_path / "gm.txt", np.column_stack([x1, 6e-6 * x1]))
+    assert main(["driven-gm-curve", str(tmp_path / "gm.txt")]) == 1
+    assert main(["driven-gm-curve", str(CASES / "gm_garbled.txt")]) == 1
 
 
 def test_spread_command_takes_negative_values_in_ngspice_notation(capsys):
