@@ -15,8 +15,8 @@ Idac vdd ibd 2u
 Isf vdd ibs 2u
 Vcm vcm 0 {vcm}
 Vcm1 vcm1 0 {vcm1}
-Vx1p vcm1 x1p 0     $ ota outputs at rest
-Vx1n vcm1 x1n 0
+Vx1p x1p vcm1 dc 0 ac 0     $ ota outputs at rest
+Vx1n x1n vcm1 dc 0 ac 0
 
 * DUT
 Xgm vdd 0 x1p x1n x2p x2n cmsp cmsn vcm1 ibg rst en gmc
@@ -66,5 +66,15 @@ let loop_dc_db = loop_db[0]
 echo "pm_deg = $&pm_deg"
 echo "cm_ugf_hz = $&ugf_hz"
 echo "cm_loop_dc_db = $&loop_dc_db"
+
+* int2 DC gain, x2 over x1 at 1 Hz. The sense ports see the probe at AC ground, which a
+* differential signal does not need.
+alter vprobe acmag=0
+alter vx1p acmag=0.5
+alter vx1n acmag=0.5
+alter vx1n acphase=180
+ac lin 1 1 1
+let int2_gain = mag(v(x2p) - v(x2n))
+echo "int2_dc_gain = $&int2_gain"
 .endc
 .end

@@ -23,7 +23,7 @@ XMt1 s1 ib vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=4.56p as=5.76p pd=26.28u ps=3
 XMt2 s2 ib vss vss sg13_lv_nmos w=24u l=2u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u  $ matches XMt1
 XM1 e1 inp s1 vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u  $ near weak inversion for a low gate-source voltage
 XM2 e2 inn s2 vss sg13_lv_nmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u  $ matches XM1
-XRdeg s1 s2 vss rppd w=0.5u l=334u b=0  $ about 175 kOhm, sets Gm2
+XRdeg s1 s2 vss rppd w=0.5u l=341u b=0  $ about 177 kOhm, sets Gm2
 
 * LOADS
 * Each load carries its tail plus half of the daci current, and the cascode only the daci
