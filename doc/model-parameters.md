@@ -20,17 +20,25 @@ with s = +1 when the comparator's q is high.
 - The same operating point gives the input noise from .noise over 20 Hz to 20 kHz at the
   corner's temperature, averaged as a power. The monitor's 2 kOhm resistors are noiseless
   there. ngspice has no periodic noise, so this is an estimate.
-- gmc is driven from sources at vcm1 plus and minus half of x1, into x2 with daci, comparator 2
-  and the followers, which feed an int1_rc whose virtual grounds are held at the common mode
-  of the int1 run. With x2 held, a DC sweep of x1 over plus and minus 0.4 V gives the output
-  current, fitted to g1 x1 (1 + c3 x1^2) plus an offset. With x2 free and x1 trimmed until x2
-  sits near zero, an AC run with a current across x2 gives C2 and a22. beta2 is g1/C2.
+- The Gm curve of gmc is read in the int1 fixture with x2 shorted across by a source that
+  reads the output current, its common mode left to the gmc CMFB. The input trim is swept so
+  that int1 itself makes x1 over about plus and minus 0.45 V, and the output current over x1
+  from -0.3 V to +0.3 V is fitted to g1 x1 (1 + c3 x1^2) plus an offset. gmc then sees the
+  common mode that the OTA gives with the swing, which falls by 73 to 113 mV at 0.3 V. The
+  same curve from ideal sources at vcm1 plus and minus half of x1 is printed beside it
+  (`int2_gm_ideal_g1_s`, `int2_gm_ideal_c3`).
+- For C2 and a22, gmc is driven from sources at vcm1 plus and minus half of x1, into x2 with
+  daci, comparator 2 and the followers, which feed an int1_rc whose virtual grounds are held at
+  the common mode of the int1 run. With x2 free and x1 trimmed until x2 sits near zero, an AC
+  run with a current across x2 gives C2 and a22. beta2 is g1/C2.
 - The DAC levels are the fit's, from the dacr drivers into their Rdac loads and from the daci sink fed
   by the bias block, as in the fit. gamma1 is the dac1 gain times half the differential swing,
   and gamma2 is minus half the steered current over C2.
 - The comparator delay runs from the clock's 50 % point to q at vdd/2 with 10 mV of input,
   comparator 1 driving a converting dacr. The model takes the mean of the rising and falling
-  delays of comparator 1.
+  delays of comparator 1. The model integrates each period in 64 Heun steps (3.9 ns), and
+  the step that holds the end of the delay is split there, so the DACs switch at the measured
+  delay and not at the next step boundary.
 - The offset is found by a halving search of the input (down after a high decision, up after a
   low one) that ends in a 20 uV dither. It is run without mismatch and for seeds 1 to 8 with the
   kit's mismatch libraries, and the sigma is the sample standard deviation of the eight. For

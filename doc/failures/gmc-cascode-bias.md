@@ -1,4 +1,4 @@
-# gmc: load cascodes starved by a short shift resistor
+# gmc: load cascodes starved by a short shift resistor (fixed)
 
 ## What failed
 
@@ -6,8 +6,10 @@ In the first operating point at tt the outputs of gmc sat at 0.13 V instead of v
 
 ## Cause
 
-The cascode gate bias is the replica diode XMpd less a drop across XRsh. XRsh was drawn 70 um long, about 36 kOhm, so the shift was 36 mV where 150 mV was meant. The cascodes then held their sources almost at vdd and the load devices went into triode.
+The cascode gate bias was the replica diode XMpd less a drop across XRsh. XRsh was drawn 70 um long, about 36 kOhm, so the shift was 36 mV where 150 mV was meant. The cascodes then held their sources almost at vdd and the load devices went into triode.
+
+A longer resistor (330 um, about 170 kOhm) fixed tt, but a resistor drop follows the resistor corner and not the loads' saturation voltage. res_wcs is about 1.2 times res_bcs, so a length sized for the fast corner took the room that the slow corner needs.
 
 ## Fix
 
-XRsh is now 330 um (about 170 kOhm), which leaves about 0.14 V across each load device at tt. The load devices were also widened to 32 um so that they stay in weak inversion with a saturation voltage near 0.13 V. The output common mode is now within 16 mV of vcm1 at tt (gmc_cm bench).
+XMpd and XRsh are replaced by one PMOS diode in strong inversion (1 um by 4 um at about 0.6 uA). The loads keep the diode's gate-source voltage less the cascode's, and both follow process and temperature. With the folded input stage (gmc-input-headroom.md) the cascodes carry 2.4 uA at rest. At x1 = 0, Vds - Vdsat of the loads is 63, 70 and 56 mV at tt, slow and fast, and of the cascodes 43, 58 and 41 mV with x2 at plus and minus 0.2 V. The diode and its sink were sized for that balance, and the sink is 4 um long against its leakage in power-down.

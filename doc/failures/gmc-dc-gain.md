@@ -1,15 +1,27 @@
-# gmc: int2 DC gain below 200 at the fast corner (open)
+# gmc: int2 DC gain below 200 at the fast corner (fixed)
 
-## What fails
+## What failed
 
-The int2 DC gain (x2 per x1 at 1 Hz, gmc with daci parked and sfbuf on its T-network) is 192 at tt, 239 at the slow corner and 124 at the fast corner. The target is above 200 at every corner.
+The int2 DC gain (x2 per x1 at 1 Hz, gmc with daci parked and sfbuf on its T-network) was 192
+at tt, 239 at slow and 124 at fast, against the plan's 200 at every corner.
 
 ## Cause
 
-Each output sees three cascoded branches in parallel: the PMOS load, the NMOS input with its degeneration, and one daci half. At 85 C and ff the output resistance of every branch drops, and the PMOS load has only about 0.14 V across its lower device.
+Each output saw three branches in parallel: the PMOS load under its cascode, the NMOS input
+under the vcm1 cascode, and one daci half. At ff and 85 C every branch's output resistance
+drops, and the NMOS cascode was left with little room because its gate sat at vcm1 (see
+gmc-input-headroom.md). The input device at fast was 6 mV into triode, so that cascode added
+little gain.
 
-## Next steps
+## Fix
 
-- Raise the PMOS cascode shift where the slow-corner swing allows it.
-- Lengthen the daci tails and the gmc input devices.
-- If that is not enough, add a weak cross-coupled PMOS pair to cancel part of the output conductance, checked against the CM phase margin.
+The folded input stage takes the input branch off the outputs. Each output now sees only the
+PMOS cascode, which looks down into the load and the input drain in parallel, and the daci half.
+The CM compensation capacitors grew from 0.6 pF to 0.86 pF, because the folded branch's 2.4 uA
+puts a lower pole at the load nodes and the CM phase margin at fast fell to 45 deg.
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| int2 DC gain | 490 | 441 | 384 | gmc_cm (int2_dc_gain) |
+| CM loop phase margin | 58.0 deg | 64.0 deg | 52.5 deg | gmc_cm (pm_deg) |
+| x2 common-mode error | -5.7 mV | -22.0 mV | +7.0 mV | gmc_cm (x2_cm_error_mv) |

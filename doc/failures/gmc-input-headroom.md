@@ -1,15 +1,68 @@
-# gmc: input pair in triode under the vcm1 cascode, tails over ratio
+# gmc: no saturation margin in the input stage (fixed)
 
 ## What failed
 
-With the NMOS cascodes gated at vcm1, the operating point at tt showed only 76 mV across the input devices (XM1, XM2), so they were in triode and the int2 DC gain was 17. The same run showed 7.4 uA in each tail where 6 uA was meant.
+With the NMOS cascodes gated at vcm1, each input device kept only the difference of the input
+and cascode gate-source voltages, about 0.18 V, while its source followed x1 down. Vds - Vdsat
+of XM1 at rest was +17 mV at tt, +41 mV at slow and -6 mV at fast. Driven by the OTA at slow,
+the low-side tail fell to 0.098 V at |x1| = 0.173 V and to 0.037 V at 0.3 V against a Vdsat of
+0.14 V, and the small-signal Gm2 rose to 1.86 times its value at zero before it collapsed to
+0.37 times at 0.4 V.
+
+An earlier version of the same stage had its inputs fully in triode (76 mV across them at tt)
+and 7.4 uA in tails meant for 6 uA, because a single wide tail finger mirrored from a narrow
+diode carried a third more than its width ratio.
 
 ## Cause
 
-- The cascode drain voltage of the input device is vcm1 less the cascode gate-source voltage, and the input source is vcm1 less the input gate-source voltage. The two devices had nearly the same gate-source voltage (0.34 V and 0.26 V), and the input source also follows x1.
-- The tails were single 6 um fingers mirrored from a 2 um diode. The narrow-width shift of the threshold made the ratio 3.7 instead of 3.
+The failing device is the low-side tail, whose drain is the input's source. Its room is x1's
+low side less the input gate-source voltage, and a narrow input with a high gate-source
+voltage was needed only to keep the input saturated under a cascode at vcm1. A separate bias
+on the cascode gates would move the input's drain, not its source. Working the stack through
+at slow (x1 at 0.15 V per side, x2 at 0.1 V per side) needs an input gate-source voltage above
+0.47 V for the drain and below 0.40 V for the tail, so no cascode bias closes it.
 
 ## Fix
 
-- The input devices are narrow (2 um by 1 um) and the cascodes long and wide (48 um by 4 um), so the input keeps about 0.17 V at tt and 0.16 V at the slow corner.
-- The tails are three 2 um fingers, matching the diode finger. They now carry 5.9 uA.
+The input stage is now a folded cascode. The input drains join the PMOS load nodes, and the
+PMOS cascodes carry only the daci half (2.4 uA) less the signal current to the outputs. With
+nothing stacked above the inputs, they are 40 um by 2 um near weak inversion, and the tails are
+six 4 um by 2 um fingers of a new diode of the same finger (two fingers at 2 uA). The CMFB tails
+and the cascode bias sink use the same finger. In weak inversion a 4 um finger mirrored from
+an 8 um one carried 0.64 of its width ratio, so every sink must use the diode's finger.
+
+The PMOS cascode gate comes from one strong-inversion diode (XMpd, 1 um by 4 um), whose
+gate-source voltage less the cascode's is left across the loads. It replaces the replica diode
+and the 170 kOhm shift resistor, whose drop moved with the resistor corner.
+
+Rdeg was lengthened to 334 um to keep Gm2 at zero, and each half of C2 was trimmed to 35.4 um to
+keep Gm2/C2 after the CM compensation capacitors grew (see gmc-dc-gain.md).
+
+Gm2 clips where the signal current reaches the 2.4 uA of the folded branch, near 0.36 V of x1.
+That is outside the control range, and the DAC current (4.8 uA) still exceeds it.
+
+## Results
+
+Vds - Vdsat from PSP (`vds` less `vdss`) in mV, int1 driving gmc (gmc_gm fixture). At x1 =
+plus and minus 0.3 V the figure is for the worse side.
+
+| Device | tt rest | slow rest | fast rest | tt 0.3 V | slow 0.3 V | fast 0.3 V |
+|---|---|---|---|---|---|---|
+| XMt1, XMt2 (tails) | 357 | 242 | 471 | 169 | 35 | 301 |
+| XM1, XM2 (inputs) | 409 | 477 | 353 | 305 | 393 | 229 |
+| XMp1, XMp2 (loads) | 66 | 71 | 61 | 43 | 51 | 35 |
+| XMpc1, XMpc2 (cascodes) | 142 | 162 | 134 | 99 | 118 | 90 |
+
+The OTA's output common mode falls with the swing (93 mV at tt, 113 mV at slow and 73 mV at
+fast at 0.3 V), which is what leaves the slow tail its smallest margin. At x1 = 0 and x2 at
+plus and minus 0.2 V (ideal x1 at vcm1) the cascodes keep 43, 58 and 41 mV and the loads 63,
+70 and 56 mV at tt, slow and fast. The bias and CMFB devices keep at least
+122 mV at every corner, except the diode XMb0 at fast (24 mV), where PSP's Vdsat of a
+weak-inversion device comes close to its gate-source voltage.
+
+The gmc_gm bench reads the small-signal Gm2 over x1 from -0.3 to +0.3 V, x1 made by int1:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Gm2 at x1 = 0 | 6.157 uS | 6.062 uS | 6.307 uS |
+| Largest change from the value at zero (gm2_spread_pct) | 0.74 % | 2.78 % | 0.23 % |

@@ -33,3 +33,9 @@ the other option, and it stays open if the margin is needed later.
 With the change, `signoff sim signoff/tekra.toml wakeup --corner fast` reads early_ready_ns 0 at
 both polarities, with vcm last out of its band 2.23 us after en and ready at 3.975 us. The
 power-down current at fast is 0.652 uA from `signoff sim` and 0.651 uA in the sign-off (0.638 uA before the change).
+
+## Later change
+
+The gmc input stage is now a folded cascode (gmc-input-headroom.md), and its NMOS cascodes are
+gone. vcm1 now drives only the two reference gates of the gmc CMFB and the OTA's, so the path
+described above no longer exists. The lower divider impedance was kept.
