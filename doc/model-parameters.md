@@ -46,47 +46,58 @@ with s = +1 when the comparator's q is high.
 
 ## Results
 
-All figures are from the schematic, each from one run of a bench that ran only
-benches/blocks.tcl at its corner (`signoff sim`, before the block runs moved into the sndr and
-halfscale benches).
+All figures are from the schematic. The tt column is from `signoff sim signoff/tekra.toml sndr
+--corner tt --samples 0`. The slow and fast columns are from benches/blocks.tcl run alone at
+each corner with the sign-off header, without the fit's DAC level run, so gamma1 and gamma2
+there are from the earlier block runs (the int1, dacr and daci circuits did not change) and
+gamma2 does not yet follow the new C2.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| beta1 | 1/s | 1.3593e6 | 1.1405e6 | 1.6494e6 |
-| a11 | 1/s | -1130.2 | -905.6 | -1494.8 |
-| a12 | 1/s | -2798.8 | -2355.0 | -3389.7 |
-| gamma1 | V/s | -5.4868e5 | -4.1382e5 | -7.3311e5 |
-| beta2 | 1/s | 1.4058e6 | 1.2669e6 | 1.5579e6 |
-| c3 | 1/V^2 | -0.780 | 0.277 | -0.725 |
-| a22 | 1/s | -7425.9 | -5449.0 | -12627 |
-| gamma2 | V/s | -5.9268e5 | -4.9383e5 | -6.9780e5 |
-| comparator_delay_s | s | 5.907e-10 | 1.0095e-9 | 3.882e-10 |
-| comparator_offset_v | V | 8.3e-6 | 8.6e-6 | -8.2e-6 |
-| comparator_sigma_v | V | 7.40e-3 | 6.82e-3 | 7.28e-3 |
+| beta1 | 1/s | 1.3592e6 | 1.1405e6 | 1.6494e6 |
+| a11 | 1/s | -1130.1 | -905.6 | -1495.5 |
+| a12 | 1/s | -2798.7 | -2355.0 | -3389.6 |
+| gamma1 | V/s | -5.4866e5 | -4.1382e5 | -7.3311e5 |
+| beta2 | 1/s | 1.4435e6 | 1.2969e6 | 1.6375e6 |
+| c3 | 1/V^2 | 0.041 | -0.023 | 0.010 |
+| a22 | 1/s | -3100.9 | -2911.2 | -4682.7 |
+| gamma2 | V/s | -5.9715e5 | -4.9383e5 | -6.9780e5 |
+| comparator_delay_s | s | 5.857e-10 | 1.0027e-9 | 3.853e-10 |
+| comparator_offset_v | V | 8.5e-6 | 8.5e-6 | -8.2e-6 |
+| comparator_sigma_v | V | 8.42e-3 | | |
 | noise_density | V/sqrt(Hz) | 1.167e-7 | 1.058e-7 | 1.227e-7 |
 
-The nominal offsets are within the 20 uV dither of the search, as a symmetric schematic should
-be. The positive c3 at slow means that the gmc curve steepens toward plus and minus 0.4 V there.
+The sigma is from the 16 mismatch samples of the sndr bench and is only run there.
+
+The Gm curve from the int1 drive and from ideal sources agree once gmc keeps its headroom
+(fits over plus and minus 0.3 V of x1):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| g1, int1 drive | 6.153 uS | 6.069 uS | 6.301 uS |
+| g1, ideal sources | 6.142 uS | 6.048 uS | 6.295 uS |
+| c3, int1 drive | 0.041 | -0.023 | 0.010 |
+| c3, ideal sources | -0.086 | -0.115 | -0.080 |
+
+At 0.3 V the two c3 make the curves differ by 1.1 % at tt, 0.8 % at slow and 0.8 % at fast.
 
 ## Agreement with the fit
 
-At tt the whole-loop AC fit of the dc bench reads beta1 T = 0.340, beta2 T = 0.362,
-kappa1 = -0.4037 V, kappa2 = -0.409 V and alpha = -2.06e-3 (T = 250 ns). The block figures
-compare as follows.
+At tt the whole-loop AC fit reads beta1 T = 0.340, beta2 T = 0.361, kappa1 = -0.4037 V,
+kappa2 = -0.4136 V and alpha = -2.06e-3 (T = 250 ns). The block figures compare as follows.
 
 | Figure | Blocks | Difference |
 |---|---|---|
-| beta1 T | 0.3398 | -0.05 % |
-| beta2 T | 0.3515 | -2.9 % |
+| beta1 T | 0.3398 | 0.00 % |
+| beta2 T | 0.3609 | -0.02 % |
 | gamma1/beta1 | -0.4037 V | 0.00 % |
-| gamma2/beta2 | -0.4216 V | +3.1 % |
-| a12/beta1 | -2.059e-3 | -0.05 % |
+| gamma2/beta2 | -0.4137 V | +0.02 % |
+| a12/beta1 | -2.059e-3 | 0.00 % |
 
-Every sign agrees. beta2 and kappa2 differ most because g1 is the linear term of a cubic fitted
-over plus and minus 0.4 V, which is 1.9 % below the slope at zero. The small-signal beta2 of
-the int2 AC run (`int2_beta2_ac`, 1.4323e6 1/s) is 1.1 % below the fit, and kappa2 with it would
-be -0.4138 V (+1.2 %). The int1 DC gain from the trim sweep (1201) agrees with beta1/|a11|
-(1203).
+Every sign agrees. g1 is now the linear term of a cubic over plus and minus 0.3 V of a curve
+that stays within 3 % of its slope at zero, so beta2 and kappa2 agree with the fit to 0.02 %.
+The small-signal beta2 of the int2 AC run (`int2_beta2_ac`, 1.4402e6 1/s) is 0.2 % below the
+fit. The int1 DC gain from the trim sweep (1201) agrees with beta1/|a11| (1203).
 
 ## CPU time
 

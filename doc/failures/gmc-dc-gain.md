@@ -22,6 +22,10 @@ puts a lower pole at the load nodes and the CM phase margin at fast fell to 45 d
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| int2 DC gain | 490 | 441 | 384 | gmc_cm (int2_dc_gain) |
+| int2 DC gain | 490 | 441 | 375 | gmc_cm (int2_dc_gain) |
 | CM loop phase margin | 58.0 deg | 64.0 deg | 52.5 deg | gmc_cm (pm_deg) |
 | x2 common-mode error | -5.7 mV | -22.0 mV | +7.0 mV | gmc_cm (x2_cm_error_mv) |
+
+The output floor (XMkp, XMkn) costs about 2 % of the gain at fast, where its leakage at rest is
+largest. With x2 at 0.2 V differential it adds about 0.6 nA at fast on the low side, a
+conductance of the order of half that of the output itself.
