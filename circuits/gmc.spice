@@ -58,7 +58,7 @@ XCcmn outn vss cap_cmim w=24u l=24u  $ matches XCcmp
 
 * OUTPUT FLOOR
 * Off within the control range. Without it an output driven past the control range falls to
-* vss, where only the daci sink holds it; the follower and T-network then drag the int1
+* vss, where only the daci sink holds it. The follower and T-network then drag the int1
 * virtual grounds, and the fit's DC sweeps at slow needed repeated gmin and source stepping.
 XMkp vdd vcm1 outp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ short for a high threshold, under 1 nA at fast with x2 at its control peak
 XMkn vdd vcm1 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ matches XMkp
