@@ -1,9 +1,6 @@
 Tekra gmc transconductance over x1 as driven by int1
 
-.include reference.spi
-
-* OPTIONS
-.param rs_mon=2k
+.include monitor.spi
 
 * FORCE
 * x2 is held at zero by a short across it and its common mode is left to the gmc CMFB.
