@@ -305,8 +305,10 @@ would have caught it.
        saturation margin. At slow the low-side tail fell to 37 mV at x1 = 0.3 V against a Vdsat
        of 0.14 V, and Gm2 ranged from 0.37 to 1.86 times its value at zero.
      - high
-     - A stack budget per corner, with the input pair, the tails and the cascode reworked as
-       GMC_FIX.
+     - gmc is a folded cascode. The input drains join the PMOS load nodes, so nothing stacks
+       above the inputs. The input pair (40/2 um) runs near weak inversion, the tails are 24/2
+       um, and the load shift comes from a PMOS diode in strong inversion instead of a resistor
+       drop. The margins per corner are in ``doc/failures/gmc-input-headroom.md``.
      - Project row ``gmc_gm_flat`` at every corner, ``gmc_cm_pm``
    * - 33
      - The model's Gm2 curve came from gmc driven by ideal sources symmetric about vcm1, a drive
@@ -346,7 +348,7 @@ would have caught it.
    * - 38
      - At 64 steps a period the model applied the comparator's 0.59 ns decision delay as 3.9 ns.
      - low
-     - MODEL_DELAY_FIX
+     - The model splits the integration step at the measured comparator delay.
      - ``sndr``, ``tests/test_model_commands.py``
    * - 39
      - A replica bias on gmc's cascodes moves the input's drain, not the low-side tail, which is
@@ -371,5 +373,7 @@ would have caught it.
      - ngspice lowers trtol to 1 in any deck with an XSPICE device, so the long benches ran at
        trtol 1 while the tolerance study said 7 and never moved trtol.
      - medium
-     - TRTOL_FIX
+     - The study is corrected and has a column at trtol 7 at every corner of the long benches.
+       Every figure moved by less than a tenth of its margin and ready did not move, so the
+       sign-off keeps trtol at 7 in those decks (``set xtrtol=7``).
      - ``doc/tolerance-study.md``, ``make trtol``
