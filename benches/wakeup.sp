@@ -14,40 +14,38 @@ Tekra wake-up: enable to ready, with bias, common modes and states checked
 * With clk high, en passes a pulse through the clock gate and the synchronizer counts it, so
 * case 3 has the shortest time from en to ready.
 .control
-save vdd en clk ready xdut.comp_en xdut.rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n vcm xdut.vcm1 xdut.ib_ota xdut.ib_gm xdut.ib_sf xdut.ib_dac
+save vdd i(viref) en clk ready xdut.comp_en xdut.rst xdut.x1p xdut.x1n xdut.x2p xdut.x2n vcm xdut.vcm1 xdut.ib_ota xdut.ib_gm xdut.ib_sf xdut.ib_dac
 
 * BIAS BANDS
-* Each bias line is judged in current, within 2 %, from its voltage alone. Two operating points
-* with en high, at iref and at iref plus 2 %, give the voltage step of each line for 2 % of its
-* current. A failed operating point leaves no new plot, and every case then prints failed.
+* Each bias line is judged in current, within 2 %, from its voltage alone. A two-point DC sweep
+* with en high, at iref and at iref plus 2 %, gives the voltage step of each line for 2 % of its
+* current. The second point starts from the first, which a second operating point would not,
+* and that one failed to converge at slow. A failed sweep leaves no new plot, and every case
+* then prints failed.
 let vsupply = @vsup[dc]
-let iref_high = @iref0[dc] * 1.02
+let iref_low = @iref0[dc]
+let iref_step = iref_low * 0.02
+let iref_high = iref_low + iref_step
 set bands_ok = 0
 foreach line ib_ota ib_gm ib_sf ib_dac
   let band_$line = 0
 end
 alter ven dc = $&vsupply
-op
-strcmp first $curplot const
-if $first ne 0
-  set base_plot = $curplot
-  foreach line ib_ota ib_gm ib_sf ib_dac
-    let base_$line = v(xdut.$line)
-  end
-  alter iref0 dc = $&iref_high
-  op
-  strcmp second $curplot $base_plot
-  if $second ne 0
+dc iref0 $&iref_low $&iref_high $&iref_step
+strcmp swept $curplot const
+if $swept ne 0
+  if length(i(viref)) ge 2
     set bands_ok = 1
-    set step_plot = $curplot
+    set band_plot = $curplot
+    let scale = 0.02 * i(viref)[0] / (i(viref)[1] - i(viref)[0])
     foreach line ib_ota ib_gm ib_sf ib_dac
-      let band_$line = abs(v(xdut.$line) - {$base_plot}.base_$line)
+      let band_$line = abs(v(xdut.$line)[1] - v(xdut.$line)[0]) * scale
       let band_mv = band_$line * 1e3
       echo "band_{$line}_mv = $&band_mv"
     end
     setplot const
     foreach line ib_ota ib_gm ib_sf ib_dac
-      let band_$line = {$step_plot}.band_$line
+      let band_$line = {$band_plot}.band_$line
     end
   end
 end

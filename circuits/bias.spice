@@ -23,8 +23,9 @@ XMdac ib_dac pbias vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68
 
 * COMMON-MODE DIVIDER
 * Eight 26 kOhm segments, 5.5 uA at 1.2 V: vcm1 taps five segments up, vcm four.
-* vcm1 carries the gates of the gmc cascodes, a few pF whose sources move with the states,
-* so the divider is kept low in impedance (about 50 kOhm at vcm1) to hold vcm1 within 10 mV.
+* vcm1 carries the CMFB reference gates of the OTA and gmc and the gates of gmc's output floor,
+* whose sources move with the states, so the divider is kept low in impedance (about 50 kOhm at
+* vcm1) to hold vcm1 within 10 mV.
 * In power-down the taps would float, and with them the int1 network and the monitor's
 * outputs, so the bottom of the string is pulled to vss.
 XMdt dtop enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ about 0.5 kOhm against 210 kOhm, opens the divider in power-down

@@ -24,7 +24,7 @@ simulations shared the 8 cores. The trtol 1 column reproduces that commit's CI f
 | control, slow, 0.9 FS DC | at most 0.4 V | 0.17489, 0.17797 V | 0.17486, 0.17855 V | 0.00058 V | 0.022 V |
 | control, slow, 20 kHz | at most 0.4 V | 0.17216, 0.16823 V | 0.17211, 0.16718 V | 0.00105 V | 0.023 V |
 | control, fast, 0.9 FS DC | at most 0.4 V | 0.28748, 0.26478 V | 0.28741, 0.26583 V | 0.00105 V | 0.011 V |
-| control, fast, 20 kHz | at most 0.4 V | FAST20_TRTOL1 | 0.27327, 0.23212 V | FAST20_MOVE | 0.013 V |
+| control, fast, 20 kHz | at most 0.4 V | 0.27337, 0.23255 V | 0.27327, 0.23212 V | 0.00043 V | 0.013 V |
 | ready_us in every control run | 3.75 to 4.0 us | 3.9767 to 3.9768 us | 3.9767 to 3.9768 us | 0.00001 us | 0.002 us |
 | halfscale, tt, error_pct_fs | at most 0.3 % | 0.02389 % | 0.025 % | 0.0011 % | 0.028 % |
 | halfscale, slow | at most 0.3 % | 0.02781 % | 0.03253 % | 0.0047 % | 0.027 % |
@@ -39,7 +39,7 @@ runs the long benches at trtol 7. The CPU time of a run fell by about a third:
 |---|---|---|
 | control, tt, DC / 20 kHz | 1590 / 1802 | 860 / 1002 |
 | control, slow, DC / 20 kHz | 1681 / 1697 | 1028 / 1006 |
-| control, fast, DC / 20 kHz | 1527 / FAST20_CPU | 1014 / 983 |
+| control, fast, DC / 20 kHz | 1527 / 1282 | 1014 / 983 |
 | halfscale, tt / slow / fast | 1958 / 2388 / 1832 | 1234 / 1633 / 1074 |
 | dc at -0.9 FS, tt | 1461 | 1064 |
 
