@@ -16,10 +16,17 @@ The wakeup bench met both of its rows while checking less than they state.
 
 ## Fix
 
-The bench first finds two operating points with en held high, at iref and at iref plus 2 %.
-The step of each bias line between them is that line's band for 2 % of its current. The judge
-reads node voltages only, so it works on the extracted netlist as it does on the schematic,
-where device probes would not. A failed operating point prints failed for every case.
+The bench first runs a two-point DC sweep of the reference with en held high, at iref and at
+iref plus 2 %. The step of each bias line between the two points is that line's band for 2 %
+of its current. The judge reads node voltages only, so it works on the extracted netlist as it
+does on the schematic, where device probes would not. A failed sweep prints failed for every
+case.
+
+The first cut took two separate operating points. Once the averaging CMFB and the folded gmc
+were in, the second one (iref plus 2 %) no longer converged at slow: gmin and source stepping
+failed, the transient operating point stopped with "timestep too small" at node clk, and the
+whole run was void. A DC sweep starts its second point from the first, a 2 % step away, and
+converged at once (35 CPU-s for both points at slow).
 
 | Corner | Band for 2 % of current | 2 % of the line voltage |
 |---|---|---|
