@@ -138,7 +138,10 @@ and redraws the datasheet's plots in `doc/plots/`.
 time and outside CI, and writes `doc/crossed-corners.md` from the logs.
 
 `make tolerance` runs the long benches at tt at the sign-off tolerances and at half reltol and
-trtol (`benches/tolerance.toml`), also outside CI. `doc/tolerance-study.md` keeps the table.
+trtol (`benches/tolerance.toml`), and `make trtol` runs them at every corner at trtol 7, the
+sign-off's, and at the trtol of 1 that ngspice forces on decks with XSPICE devices unless
+`xtrtol` is set (`benches/trtol1.toml`). Both run outside CI, and `doc/tolerance-study.md` keeps
+their tables.
 
 The bench clock is a PWL source with every corner written out, which `make clock`
 (`benches/clock.tcl`) writes to `build/bench/clock.spi`. A periodic PULSE source in ngspice 45

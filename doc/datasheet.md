@@ -21,7 +21,9 @@ them (60 kHz corner, 128 taps each side, unity DC gain through the fitted model)
 back into input samples. The fit, the estimator and the SNDR measurement are the Python package
 `tekra/`.
 
-With en low every block is powered down and the clock is gated off. When en rises the bias
+With en low every block is powered down and the clock is gated off. Both states are pulled
+low within about 1 us of en falling, so the followers and the T-network carry no current in
+sleep, and a burst after a short sleep starts close to the state of a cold start. When en rises the bias
 starts at once, and the sequencer counts 4 MHz clock cycles: two to synchronise en, six for the
 bias and common modes, then comp_en rises and park falls with both integrators still in reset,
 rst falls one cycle later, and ready rises six cycles after that, once both states are inside
