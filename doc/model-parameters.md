@@ -24,8 +24,7 @@ with s = +1 when the comparator's q is high.
   reads the output current, its common mode left to the gmc CMFB. The input trim is swept so
   that int1 itself makes x1 over about plus and minus 0.45 V, and the output current over x1
   from -0.3 V to +0.3 V is fitted to g1 x1 (1 + c3 x1^2) plus an offset. gmc then sees the
-  common mode that the OTA gives with the swing, which falls by 73 to 113 mV at 0.3 V. The
-  same curve from ideal sources at vcm1 plus and minus half of x1 is printed beside it
+  common mode that the OTA gives with the swing, as in the loop. The same curve from ideal sources at vcm1 plus and minus half of x1 is printed beside it
   (`int2_gm_ideal_g1_s`, `int2_gm_ideal_c3`).
 - For C2 and a22, gmc is driven from sources at vcm1 plus and minus half of x1, into x2 with
   daci, comparator 2 and the followers, which feed an int1_rc whose virtual grounds are held at
