@@ -290,9 +290,12 @@ would have caught it.
        ran through the T-network and Rin into the monitor's outputs. The power-down bench never
        enabled the part.
      - high
-     - x1 and x2 are pulled to vss on enb inside the OTA and the follower block, so both states
-       and the follower outputs are low within about 1 us of en falling.
-     - ``powerdown_current`` at fast, cold and after a burst at 0.9 full scale
+     - x1 and x2 are pulled into en, which is low in power-down, by small NMOS switches on enb
+       inside the OTA and the follower block. Both states are low within about 1 us of en
+       falling, and the followers turn off. While converting, en sits above both states, so
+       the switches leak picoamperes.
+     - ``powerdown_current`` at fast, cold and after a burst at 0.9 full scale, and the
+       restart case of ``wakeup``
    * - 31
      - The OTA's CMFB sense pairs steered fully beyond about 50 mV per side, so the x1 common
        mode followed the higher output: 111 mV low at slow with x1 at -0.3 V.

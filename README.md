@@ -39,36 +39,38 @@ and the run that made it, and the main curves.
 
 Every figure below comes from the schematic (hand-written transistor netlists with junction
 areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
-`signoff/tekra.toml`, in the clean-clone run of `.ci/run` of commit 9ee804f on 2026-12-21
-unless the table says otherwise. `signoff/pending` says why each open row is open. The long benches run the
-sequencer's RTL in d_cosim behind the kit's output buffers, and wakeup, converting and powerdown
-run its gate-level netlist.
+`signoff/tekra.toml`, in the clean-clone run of `.ci/run` of commit 96856d7 on 2026-12-21
+(SIGNOFF PASS, 60.5 minutes on 8 cores). `signoff/pending` says why each open item is open. The
+long benches run the sequencer's RTL in d_cosim behind the kit's output buffers, and wakeup,
+converting and powerdown run its gate-level netlist.
 
 | Row | Limit | tt | slow | fast | Bench | State |
 |---|---|---|---|---|---|---|
-| Supply current converting | at most 250 uA | 118.4 uA | | | converting | met |
-| Effective control, DC, peak of x1 and x2 | at most 0.4 V | 0.222, 0.210 V | 0.175, 0.178 V | 0.287, 0.265 V | control | met |
-| Effective control, 20 kHz | at most 0.4 V | 0.219, 0.213 V | 0.172, 0.168 V | 0.273, 0.233 V | control | met |
-| Effective control with mismatch, 4 samples | at most 0.4 V | 0.202 to 0.227 V | | | control | met |
-| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | 0.251 to 0.287 V | control | met |
+| Supply current converting | at most 250 uA | 121.5 uA | | | converting | met |
+| Effective control, DC, peak of x1 and x2 | at most 0.4 V | 0.223, 0.215 V | 0.176, 0.169 V | 0.288, 0.269 V | control | met |
+| Effective control, 20 kHz | at most 0.4 V | 0.218, 0.211 V | 0.173, 0.168 V | 0.274, 0.241 V | control | met |
+| Effective control with mismatch, 4 samples | at most 0.4 V | 0.197 to 0.234 V | | | control | met |
+| Effective control with mismatch at fast, 2 samples (project row) | at most 0.4 V | | | 0.245 to 0.296 V | control | met |
 | Enable to ready with the cosimulated sequencer (project row) | 3.75 to 4.0 us | 3.977 us | 3.977 us | 3.977 us | control | met |
-| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.056, 0.002, 0.062, 0.035 % | | | dc | met |
-| Conversion at 0.5 FS | at most 0.3 % FS | 0.024 % | 0.028 % | 0.029 % | halfscale | met |
-| OTA loop phase margin | at least 55 deg | 74.5 | 83.3 | 66.8 | ota_loop | met on the schematic |
-| OTA CM loop phase margin | at least 50 deg | 74.2 | 75.7 | 72.9 | ota_cm | met on the schematic |
-| Gm-C CM loop phase margin | at least 50 deg | 57.6 | 62.7 | 53.9 | gmc_cm | met |
-| Enable to ready | at most 5 us | 3.975 us | 3.976 us | 3.975 us | wakeup | met |
-| Early ready | at most 0 ns | 0 | 0 | 0 | wakeup | met |
-| Power-down current | at most 1 uA | | | 0.701 uA | powerdown | met |
+| DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.037, 0.057, 0.002, 0.053, 0.046 % | | | dc | met |
+| Conversion at 0.5 FS | at most 0.3 % FS | 0.026 % | 0.036 % | 0.032 % | halfscale | met |
+| OTA loop phase margin | at least 55 deg | 71.1 | 79.2 | 63.9 | ota_loop | met on the schematic |
+| OTA CM loop phase margin | at least 50 deg | 69.6 | 71.8 | 67.4 | ota_cm | met on the schematic |
+| Gm-C CM loop phase margin | at least 50 deg | 58.0 | 64.0 | 52.5 | gmc_cm | met |
+| Enable to ready, three cases (en after a rising edge, restart after 1.9 us of sleep, en with clk high) | at most 5 us | 3.874, 3.975, 3.765 us | 3.875, 3.976, 3.766 us | 3.874, 3.975, 3.765 us | wakeup | met |
+| Early ready, every case | at most 0 ns | 0 | 0 | 0 | wakeup | met |
+| Power-down current, cold and 1 to 3 us after a 0.9 FS burst | at most 1 uA | | | 0.756, 0.749 uA | powerdown | met |
 | Follower gain, lowest over x2 plus and minus 0.15 V | at least 0.8 | 0.860 | 0.864 | 0.857 | follower | met |
 | Follower gain spread | at most 5 % | 1.01 % | 1.16 % | 0.90 % | follower | met |
 | Follower output above vss | at least 0.15 V | 0.352 V | 0.219 V | 0.481 V | follower | met |
-| Comparator offset, mean minus and plus 3 sigma, 16 samples | within 30 mV | -24.9, 23.8 mV | -22.5, 21.4 mV | -23.0, 23.4 mV | offset | met |
+| x1 common mode from vcm1 over x1 of -0.3 to +0.3 V (project row) | at most 20 mV | 1.60 mV | 2.06 mV | 0.29 mV | ota_swing | met |
+| Gm2 change from its value at zero over x1 of -0.3 to +0.3 V from int1 (project row) | at most 25 % | 2.83 % | 3.94 % | 2.55 % | gmc_gm | met |
+| Comparator offset, mean minus and plus 3 sigma, 16 samples | within 30 mV | -25.4, 24.3 mV | -23.0, 21.7 mV | -23.0, 23.4 mV | offset | met |
 | int1 noise, -3 dBFS tone over noise in 20 kHz at 85 C (.noise estimate) | at least 78 dB | 78.6 dB | 78.2 dB | 79.0 dB | noise | met |
-| Enable to ready, stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | wakeup | missed, gates nothing |
-| Model agreement at 0.5 FS (model against schematic) | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | halfscale | met |
-| SNDR, -3 dBFS 3 kHz, 3 sigma offsets (model) | at least 62 dB | 74.96 dB | 75.28 dB | 74.77 dB | sndr | met |
-| SNDR, stretch (model) | at least 72 dB | 74.96 dB | 75.28 dB | 74.77 dB | sndr | met, gates nothing |
+| Enable to ready, stretch | at most 2 us | 3.765 to 3.975 us | 3.766 to 3.976 us | 3.765 to 3.975 us | wakeup | missed, gates nothing |
+| Model agreement at 0.5 FS (model against schematic) | at most 0.3 % FS | 0.013 % | 0.060 % | 0.016 % | halfscale | met |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets (model) | at least 62 dB | 76.02 dB | 74.80 dB | 77.26 dB | sndr | met |
+| SNDR, stretch (model) | at least 72 dB | 76.02 dB | 74.80 dB | 77.26 dB | sndr | met, gates nothing |
 | Sequencer bench failures (Icarus, model) | at most 0 | 0 | | | sequencer | met |
 | Sequencer unknown outputs after reset (Icarus, model) | at most 0 | 0 | | | sequencer | met |
 | Sequencer routing and DRC violations (OpenROAD) | at most 0 | 0 | | | sequencer_flow | met |
@@ -77,10 +79,11 @@ run its gate-level netlist.
 
 The OTA rows ask for the extracted layout, which is not drawn yet. The SNDR and model
 agreement rows come from the model, with parameters from block runs of the schematic at each
-corner. The SNDR figures are from single `signoff sim` runs after the SNDR bench moved from 8
-to 16 offset samples. The AC fit at tt (bench dc)
-gave beta1 T 0.340, beta2 T 0.362, kappa1 -0.4037 V, kappa2 -0.4093 V and alpha -2.06e-3, with
-a misfit of 1.39 %.
+corner. The AC fit at tt (bench sndr) gave beta1 T 0.340, beta2 T 0.360, kappa1 -0.4037 V,
+kappa2 -0.4145 V and alpha -2.06e-3, with a misfit of 2.6 %, for the monitor's 2 kOhm source.
+The three planted faults were caught: unreset_synchronizer by sequencer_bench (120 failures),
+double_rdac_units by sndr (24.6 dB at slow) and swapped_dac_decision by wakeup_valid (1324 ns at
+fast).
 
 ## Signal interface
 
@@ -125,7 +128,7 @@ make check
 ```
 
 `make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
-signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 74
+signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 60.5
 minutes on 8 cores (`doc/cpu-time.md`).
 
 `make sequencer-tb` runs the sequencer's self-checking Icarus bench around the model, and

@@ -72,16 +72,19 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 | Parameter | Min | Typ (tt) | Max | Source |
 |---|---|---|---|---|
 | beta1 T (T = 250 ns) | 0.285 | 0.340 | 0.412 | AC fit, schematic |
-| beta2 T | 0.328 | 0.362 | 0.406 | AC fit, schematic |
+| beta2 T | 0.323 | 0.360 | 0.409 | AC fit, schematic |
 | kappa1 | -0.444 V | -0.404 V | -0.363 V | AC fit, schematic |
-| kappa2 | -0.430 V | -0.409 V | -0.376 V | AC fit, schematic |
-| alpha | -2.063e-3 | -2.06e-3 | -2.056e-3 | AC fit, schematic |
-| Supply current, converting | | 118.4 uA | | schematic, tt only |
-| Power-down current | | | 0.701 uA (fast) | schematic |
-| Enable to ready | 3.975 us | 3.975 us | 3.976 us | schematic |
-| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.77 dB | 74.96 dB | 75.28 dB | model |
+| kappa2 | -0.431 V | -0.415 V | -0.385 V | AC fit, schematic |
+| alpha | -2.064e-3 | -2.059e-3 | -2.056e-3 | AC fit, schematic |
+| Supply current, converting | | 121.5 uA | | schematic, tt only |
+| Power-down current, cold and after a burst | | | 0.756 uA, 0.749 uA (fast) | schematic |
+| Enable to ready, over the three wake-up cases | 3.765 us | 3.874 to 3.975 us | 3.976 us | schematic |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.80 dB | 76.02 dB | 77.26 dB | model |
 | Input-referred noise of int1 at 85 C, -3 dBFS over noise in 20 kHz | 78.2 dB | 78.6 dB | 79.0 dB | .noise estimate, schematic |
-| Comparator offset, 3 sigma about the mean | 21.4 mV | 24.9 mV | 24.9 mV | schematic, 16 samples a corner |
+| Comparator offset, 3 sigma about the mean | 21.7 mV | 25.4 mV | 25.4 mV | schematic, 16 samples a corner |
+| x1 common mode from vcm1 over plus and minus 0.3 V of x1 | 0.29 mV | 1.60 mV | 2.06 mV | schematic |
+| Gm2 change over plus and minus 0.3 V of x1, driven by int1 | 2.55 % | 2.83 % | 3.94 % | schematic |
+| int2 DC gain | 375 | 490 | 441 | schematic, gmc_cm bench |
 
 ## Views
 
@@ -98,53 +101,56 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 ## Specification rows
 
 Source: schematic means the hand-written transistor netlists with junction areas and estimated
-wire loads. Runs:
+wire loads. Every figure comes from the clean-clone `.ci/run` of commit 96856d7 on 2026-12-21
+(60.5 minutes on 8 cores, SIGNOFF PASS).
 
-- CI: the clean-clone `.ci/run` of commit 9ee804f on 2026-12-21 (86.5 minutes on 8 cores,
-  SIGNOFF PASS). Its transistor figures equal those of the run before the model was added.
-- sim: single `signoff sim signoff/tekra.toml BENCH --corner C --samples 0` runs of this
-  commit's benches on 2026-12-21, after the SNDR bench moved from 8 to 16 offset samples.
-
-| Row | Limit | tt | slow | fast | Source | Run |
+| Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| supply_current | at most 250 uA | 118.4 uA | | | schematic | CI, converting |
-| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.222, 0.210 V | 0.175, 0.178 V | 0.287, 0.265 V | schematic | CI, control |
-| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.219, 0.213 V | 0.172, 0.168 V | 0.273, 0.233 V | schematic | CI, control |
-| effective_control_mismatch, 4 samples | at most 0.4 V | 0.202 to 0.227 V | | | schematic | CI, control |
-| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.047, 0.056, 0.002, 0.062, 0.035 % | | | schematic | CI, dc |
-| conversion, 0.5 FS | at most 0.3 % FS | 0.024 % | 0.028 % | 0.029 % | schematic | CI, halfscale |
-| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.011 % | 0.034 % | 0.010 % | model against schematic | CI, halfscale |
-| ota_loop_pm | at least 55 deg | 74.5 | 83.3 | 66.8 | schematic (extracted asked, not drawn) | CI, ota_loop |
-| ota_cm_pm | at least 50 deg | 74.2 | 75.7 | 72.9 | schematic (extracted asked, not drawn) | CI, ota_cm |
-| gmc_cm_pm | at least 50 deg | 57.6 | 62.7 | 53.9 | schematic | CI, gmc_cm |
-| wakeup_time | at most 5 us | 3.975 us | 3.976 us | 3.975 us | schematic | CI, wakeup |
-| wakeup_valid (early ready) | at most 0 ns | 0 | 0 | 0 | schematic | CI, wakeup |
-| powerdown_current | at most 1 uA | | | 0.701 uA | schematic | CI, powerdown |
-| sndr | at least 62 dB | 74.96 dB | 75.28 dB | 74.77 dB | model | sim, sndr |
-| sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | CI, sequencer |
-| sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | CI, sequencer |
-| sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | CI, sequencer_flow |
-| sequencer_setup, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | routed layout of the sequencer | CI, sequencer_flow |
-| sequencer_hold, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | routed layout of the sequencer | CI, sequencer_flow |
+| supply_current | at most 250 uA | 121.5 uA | | | schematic | converting |
+| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.223, 0.215 V | 0.176, 0.169 V | 0.288, 0.269 V | schematic | control |
+| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.218, 0.211 V | 0.173, 0.168 V | 0.274, 0.241 V | schematic | control |
+| effective_control_mismatch, 4 samples | at most 0.4 V | 0.197 to 0.234 V | | | schematic | control |
+| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.037, 0.057, 0.002, 0.053, 0.046 % | | | schematic | dc |
+| conversion, 0.5 FS | at most 0.3 % FS | 0.026 % | 0.036 % | 0.032 % | schematic | halfscale |
+| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.013 % | 0.060 % | 0.016 % | model against schematic | halfscale |
+| ota_loop_pm | at least 55 deg | 71.1 | 79.2 | 63.9 | schematic (extracted asked, not drawn) | ota_loop |
+| ota_cm_pm | at least 50 deg | 69.6 | 71.8 | 67.4 | schematic (extracted asked, not drawn) | ota_cm |
+| gmc_cm_pm | at least 50 deg | 58.0 | 64.0 | 52.5 | schematic | gmc_cm |
+| wakeup_time, three cases | at most 5 us | 3.874, 3.975, 3.765 us | 3.875, 3.976, 3.766 us | 3.874, 3.975, 3.765 us | schematic | wakeup |
+| wakeup_valid (early ready), every case | at most 0 ns | 0 | 0 | 0 | schematic | wakeup |
+| powerdown_current, cold and after a burst | at most 1 uA | | | 0.756, 0.749 uA | schematic | powerdown |
+| sndr | at least 62 dB | 76.02 dB | 74.80 dB | 77.26 dB | model | sndr |
+| sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | sequencer |
+| sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | sequencer |
+| sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | sequencer_flow |
+| sequencer_setup, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | routed layout of the sequencer | sequencer_flow |
+| sequencer_hold, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | routed layout of the sequencer | sequencer_flow |
 
-The project's own rows (schematic, CI): follower gain 0.860, 0.864, 0.857 (at least 0.8);
+The wake-up cases are en 1 ns after a rising clock edge at +0.9333 FS, the same run restarted
+after 1.9 us of sleep with en 100 ns before a rising edge, and en 15 ns before clk falls at
+-0.9333 FS. With clk high, en passes a pulse through the clock gate that the synchronizer
+counts, so the third case is the shortest. The power-down current after a burst is averaged
+over 1 to 3 us after en falls, at the end of a 0.9 FS burst that reached ready.
+
+The project's own rows (schematic, same run): follower gain 0.860, 0.864, 0.857 (at least 0.8);
 follower gain spread 1.01, 1.16, 0.90 % (at most 5 %); follower output 0.352, 0.219, 0.481 V
-above vss (at least 0.15 V); comparator offset -24.9 to 23.8, -22.5 to 21.4, -23.0 to 23.4 mV
+above vss (at least 0.15 V); comparator offset -25.4 to 24.3, -23.0 to 21.7, -23.0 to 23.4 mV
 (within 30 mV); int1 noise 78.6, 78.2, 79.0 dB at 85 C (at least 78 dB); effective control with
-mismatch at fast 0.251 to 0.287 V (at most 0.4 V); enable to ready with the cosimulated
-sequencer 3.977 us at every corner (3.75 to 4.0 us). Each list is tt, slow, fast.
+mismatch at fast 0.245 to 0.296 V (at most 0.4 V); enable to ready with the cosimulated
+sequencer 3.977 us at every corner (3.75 to 4.0 us); x1 common mode within 1.60, 2.06, 0.29 mV
+of vcm1 over plus and minus 0.3 V of x1 (at most 20 mV); Gm2 within 2.83, 3.94, 2.55 % of its
+value at zero over the same x1, driven by int1 (at most 25 %). Each list is tt, slow, fast.
 
-The sequencer's slack is the worse of its two corners: setup 73.83 ns at slow (74.40 ns at
-fast) and hold 0.124 ns at fast (0.366 ns at slow). The routed block also carries 13 global
-density and coverage errors of the kit's KLayout deck, which hold only for the whole chip after
-its fill and are listed as an open item.
+The sequencer's slack is the worse of its two corners: setup 73.83 ns at slow and hold 0.124 ns
+at fast. The routed block also carries 13 global density and coverage errors of the kit's
+KLayout deck, which hold only for the whole chip after its fill and are listed as an open item.
 
 ### Stretch rows
 
 | Row | Goal | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| sndr_stretch | at least 72 dB | 74.96 dB | 75.28 dB | 74.77 dB | model |
-| wakeup_time_stretch | at most 2 us | 3.975 us | 3.976 us | 3.975 us | schematic, missed |
+| sndr_stretch | at least 72 dB | 76.02 dB | 74.80 dB | 77.26 dB | model |
+| wakeup_time_stretch | at most 2 us | 3.765 to 3.975 us | 3.766 to 3.976 us | 3.765 to 3.975 us | schematic, missed |
 
 ## Curves
 

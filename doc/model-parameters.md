@@ -45,62 +45,59 @@ with s = +1 when the comparator's q is high.
 
 ## Results
 
-All figures are from the schematic. The tt column is from `signoff sim signoff/tekra.toml sndr
---corner tt --samples 0`. The slow and fast columns are from benches/blocks.tcl run alone at
-each corner with the sign-off header, without the fit's DAC level run, so gamma1 and gamma2
-there are from the earlier block runs (the int1, dacr and daci circuits did not change) and
-gamma2 does not yet follow the new C2.
+All figures are from the schematic, printed by the sndr bench in the clean-clone `.ci/run` of
+commit 96856d7 on 2026-12-21.
 
 | Parameter | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| beta1 | 1/s | 1.3592e6 | 1.1405e6 | 1.6494e6 |
-| a11 | 1/s | -1130.1 | -905.6 | -1495.5 |
-| a12 | 1/s | -2798.7 | -2355.0 | -3389.6 |
-| gamma1 | V/s | -5.4866e5 | -4.1382e5 | -7.3311e5 |
-| beta2 | 1/s | 1.4435e6 | 1.2969e6 | 1.6375e6 |
-| c3 | 1/V^2 | 0.041 | -0.023 | 0.010 |
-| a22 | 1/s | -3100.9 | -2911.2 | -4682.7 |
-| gamma2 | V/s | -5.9715e5 | -4.9383e5 | -6.9780e5 |
+| beta1 | 1/s | 1.3588e6 | 1.1402e6 | 1.6486e6 |
+| a11 | 1/s | -1312.7 | -1018.2 | -1802.6 |
+| a12 | 1/s | -2797.6 | -2354.3 | -3387.8 |
+| gamma1 | V/s | -5.4848e5 | -4.1371e5 | -7.3275e5 |
+| beta2 | 1/s | 1.4412e6 | 1.2930e6 | 1.6351e6 |
+| c3 | 1/V^2 | -0.086 | -0.114 | -0.079 |
+| a22 | 1/s | -3100.8 | -2911.0 | -4682.9 |
+| gamma2 | V/s | -5.9712e5 | -4.9700e5 | -7.0404e5 |
 | comparator_delay_s | s | 5.857e-10 | 1.0027e-9 | 3.853e-10 |
 | comparator_offset_v | V | 8.5e-6 | 8.5e-6 | -8.2e-6 |
-| comparator_sigma_v | V | 8.42e-3 | | |
+| comparator_sigma_v | V | 8.42e-3 | 7.61e-3 | 7.76e-3 |
 | noise_density | V/sqrt(Hz) | 1.167e-7 | 1.058e-7 | 1.227e-7 |
 
 The sigma is from the 16 mismatch samples of the sndr bench and is only run there.
 
-The Gm curve from the int1 drive and from ideal sources agree once gmc keeps its headroom
-(fits over plus and minus 0.3 V of x1):
+The Gm curve from the int1 drive and from ideal sources agree once the OTA's CMFB holds the x1
+common mode and gmc keeps its headroom (fits over plus and minus 0.3 V of x1, same run):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| g1, int1 drive | 6.153 uS | 6.069 uS | 6.301 uS |
+| g1, int1 drive | 6.143 uS | 6.051 uS | 6.291 uS |
 | g1, ideal sources | 6.142 uS | 6.048 uS | 6.295 uS |
-| c3, int1 drive | 0.041 | -0.023 | 0.010 |
+| c3, int1 drive | -0.086 | -0.114 | -0.079 |
 | c3, ideal sources | -0.086 | -0.115 | -0.080 |
-
-At 0.3 V the two c3 make the curves differ by 1.1 % at tt, 0.8 % at slow and 0.8 % at fast.
 
 ## Agreement with the fit
 
-At tt the whole-loop AC fit reads beta1 T = 0.340, beta2 T = 0.361, kappa1 = -0.4037 V,
-kappa2 = -0.4136 V and alpha = -2.06e-3 (T = 250 ns). The block figures compare as follows.
+At tt the whole-loop AC fit of the same run reads beta1 T = 0.3397, beta2 T = 0.3601,
+kappa1 = -0.4037 V, kappa2 = -0.4145 V and alpha = -2.059e-3 (T = 250 ns). The block figures
+compare as follows.
 
 | Figure | Blocks | Difference |
 |---|---|---|
-| beta1 T | 0.3398 | 0.00 % |
-| beta2 T | 0.3609 | -0.02 % |
+| beta1 T | 0.3397 | -0.01 % |
+| beta2 T | 0.3603 | +0.05 % |
 | gamma1/beta1 | -0.4037 V | 0.00 % |
-| gamma2/beta2 | -0.4137 V | +0.02 % |
-| a12/beta1 | -2.059e-3 | 0.00 % |
+| gamma2/beta2 | -0.4143 V | -0.05 % |
+| a12/beta1 | -2.059e-3 | -0.02 % |
 
-Every sign agrees. g1 is now the linear term of a cubic over plus and minus 0.3 V of a curve
-that stays within 3 % of its slope at zero, so beta2 and kappa2 agree with the fit to 0.02 %.
-The small-signal beta2 of the int2 AC run (`int2_beta2_ac`, 1.4402e6 1/s) is 0.2 % below the
-fit. The int1 DC gain from the trim sweep (1201) agrees with beta1/|a11| (1203).
+Every sign agrees. g1 is the linear term of a cubic over plus and minus 0.3 V of a curve that
+stays within 4 % of its slope at zero (row gmc_gm_flat), so beta2 and kappa2 agree with the fit
+to 0.05 %. The small-signal beta2 of the int2 AC run (`int2_beta2_ac`, 1.4401e6 1/s) is 0.08 %
+below the block figure. The int1 DC gain from the trim sweep (1033) agrees with beta1/|a11|
+(1035).
 
 ## CPU time
 
-The block runs took 74 to 75 CPU-s (76 to 77 s wall) at each corner, with two corners
-running at a time. The eight mismatch samples of the offset search take about 4.5 s each.
-The sndr bench now runs 16 samples, as many as the comparator offset row, and halfscale runs
-none, because its model run is noiseless and takes the nominal offset.
+The block runs took about 126 s of wall time at tt in the CI run, with eight simulations
+sharing the cores. The eight mismatch samples of the offset search take about 4.5 s each. The
+sndr bench runs 16 samples, as many as the comparator offset row, and halfscale runs none,
+because its model run is noiseless and takes the nominal offset.
