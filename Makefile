@@ -48,7 +48,7 @@ plots: sequencer clock
 # Each block bench at each corner of benches/crossed.toml, two simulations at a time. A run
 # that fails or stops still leaves its log, and the table records it.
 CROSSED_CORNERS = tt slow fast ss_cold_high ss_hot_low ff_hot_low ff_cold_high ss_pass_bcs ff_pass_wcs sf_cold_low fs_cold_low
-CROSSED_BENCHES = ota_loop ota_cm gmc_cm follower offset noise bias dacr
+CROSSED_BENCHES = ota_loop ota_cm ota_swing gmc_cm gmc_gm follower offset noise bias dacr
 CROSSED_LOGS = $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
 
 crossed: clock

@@ -27,13 +27,14 @@ cwib3 ib_sf 0 15f     $ bias line to sfbuf
 cwib4 ib_dac 0 15f    $ bias line to daci
 
 * LOADS
-* Each line ends in the 2 um by 4 um reference diode of its block.
+* Each line ends in the reference diode of its block: 2 um by 4 um, and two 4 um by 2 um
+* fingers in gmc.
 vmota ib_ota dota 0
 vmgm ib_gm dgm 0
 vmsf ib_sf dsf 0
 vmdac ib_dac ddac 0
 xdota dota dota 0 0 sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdgm dgm dgm 0 0 sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdgm dgm dgm 0 0 sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xdsf dsf dsf 0 0 sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xddac ddac ddac 0 0 sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

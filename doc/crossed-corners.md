@@ -20,23 +20,25 @@ Every figure comes from the schematic, by `signoff sim benches/crossed.toml BENC
 
 | Row | Limit | tt | slow | fast | ss_cold_high | ss_hot_low | ff_hot_low | ff_cold_high | ss_pass_bcs | ff_pass_wcs | sf_cold_low | fs_cold_low |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ota_loop_pm | at least 55 deg | 74.5 | 83.3 | 66.8 | 84.2 | 76.3 | 66.5 | 72.1 | 71.7 | 75.8 | 77.8 | 77.2 |
-| ota_cm_pm | at least 50 deg | 74.2 | 75.7 | 72.9 | 76.1 | 75.5 | 72.7 | 72 | 72 | 76.2 | 73.5 | 74.2 |
-| gmc_cm_pm | at least 50 deg | 57.6 | 62.7 | 53.9 | 62.3 | 61.1 | 54.6 | 54.4 | 57.6 | 59 | 58.9 | 59 |
+| ota_loop_pm | at least 55 deg | 71.1 | 79.2 | 63.9 | 79.9 | 73 | 63.7 | 68.6 | 68.4 | 72.2 | 74 | 73.5 |
+| ota_cm_pm | at least 50 deg | 69.6 | 71.8 | 67.4 | 72.5 | 70.4 | 66.7 | 68.1 | 67.4 | 71.6 | 69.5 | 70.1 |
+| ota_cm_swing | at most 20 mV | 1.6 | 2.06 | 0.291 | 8.87 | 9.04 | 6.76 | 9.84 | 3.68 | 1.72 | 6.06 | 0.157 |
+| gmc_cm_pm | at least 50 deg | 58 | 64 | 52.5 | 63.5 | 61.5 | 53.1 | 54.7 | 56.5 | 60.3 | 59.5 | 60.2 |
+| gmc_gm_flat | at most 25 % | 2.83 | 3.94 | 2.55 | 2.62 | 2.36 | 3.13 | 3.68 | 7.87 | 1.52 | 4.51 | 4.19 |
 | follower_gain | at least 0.8 | 0.86 | 0.864 | 0.857 | 0.872 | 0.846 | 0.848 | 0.875 | 0.859 | 0.862 | 0.863 | 0.867 |
 | follower_linearity | at most 5 % | 1.01 | 1.16 | 0.896 | 0.916 | 1.22 | 1.12 | 0.867 | 1.29 | 0.773 | 1.16 | 1.06 |
 | follower_headroom | at least 0.15 V | 0.352 | 0.219 | 0.481 | 0.355 | 0.286 | 0.345 | 0.416 | 0.22 | 0.48 | 0.235 | 0.265 |
-| comparator_offset, 3sigma of 6 samples | from -30 to 30 mV | -21.1 | -19.9 | -18 | -19.7 | -23.9 | -21.6 | -16.4 | -19.9 | -18 | -20.4 | -21.1 |
+| comparator_offset, 3sigma of 6 samples | from -30 to 30 mV | -20.6 | -20.4 | -18 | -20.4 | -23.4 | -21.6 | -16.8 | -20.4 | -18 | -21.1 | -21.1 |
 | int1_noise, at temp = 85 | at least 78 dB | 78.6 | 78.2 | 79 | 78.2 | 78.2 | 79 | 79 | 78.9 | 78.3 | 78.6 | 78.6 |
 | bias.ib_min_ua | no row | 2.11 | 1.99 | 2.2 | 2.13 | 2.01 | 2.1 | 2.23 | 1.99 | 2.2 | 2.05 | 2.04 |
-| bias.startup_us | no row | 0.555 | 0.558 | 0.604 | 0.553 | 0.622 | 0.613 | 0.535 | 0.556 | 0.593 | 0.544 | 0.509 |
+| bias.startup_us | no row | 0.563 | 0.514 | 0.604 | 0.548 | 0.621 | 0.616 | 0.532 | 0.549 | 0.593 | 0.542 | 0.546 |
 | bias.vcm_error_mv | no row | 0.344 | 0.256 | 0.549 | 0.357 | 0.256 | 0.438 | 0.497 | 0.177 | 0.585 | 0.393 | 0.234 |
 | bias.vcm1_error_mv | no row | -0.679 | -0.698 | -0.554 | -0.712 | -0.75 | -0.523 | -0.54 | -0.818 | -0.488 | -0.528 | -0.711 |
-| bias.idd_ua | no row | 21.2 | 19.6 | 22.8 | 21.3 | 19.6 | 21.1 | 23.1 | 20.6 | 21.6 | 20.3 | 20.3 |
+| bias.idd_ua | no row | 21.2 | 19.6 | 22.8 | 21.3 | 19.6 | 21.1 | 23.1 | 20.6 | 21.6 | 20.4 | 20.3 |
 | dacr_ron_high | at most 630 Ohm | 251 | 313 | 192 | 236 | 355 | 237 | 167 | 313 | 192 | 238 | 288 |
 | dacr_ron_low | at most 630 Ohm | 165 | 196 | 166 | 134 | 231 | 207 | 132 | 196 | 166 | 188 | 176 |
 | dacr.park_ohm | no row | 3112 | 56103 | 1104 | 4532 | 9768 | 2260 | 1413 | 55104 | 1104 | 12240 | 9312 |
 
 Every row met its limit at every corner, and no run stopped.
 
-The longest run, offset at ss_cold_high, took 137.2 CPU-s.
+The longest run, offset at ff_cold_high, took 147.1 CPU-s.
