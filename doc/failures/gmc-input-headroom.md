@@ -43,26 +43,38 @@ That is outside the control range, and the DAC current (4.8 uA) still exceeds it
 
 ## Results
 
-Vds - Vdsat from PSP (`vds` less `vdss`) in mV, int1 driving gmc (gmc_gm fixture). At x1 =
-plus and minus 0.3 V the figure is for the worse side.
+Vds - Vdsat from PSP (`vds` less `vdss`) in mV, int1 with the averaging CMFB driving gmc, in the
+gmc_gm fixture: `signoff sim signoff/tekra.toml gmc_gm --corner C --schematic`, with the deck's
+control section replaced by operating points at x1 = 0 and x1 = -0.3 and +0.3 V (trim found on
+the same sweep). Device probes need `--schematic`, so this is not a row. At plus and minus 0.3 V
+the figure is for the worse side.
 
 | Device | tt rest | slow rest | fast rest | tt 0.3 V | slow 0.3 V | fast 0.3 V |
 |---|---|---|---|---|---|---|
-| XMt1, XMt2 (tails) | 357 | 242 | 471 | 169 | 35 | 301 |
-| XM1, XM2 (inputs) | 409 | 477 | 353 | 305 | 393 | 229 |
-| XMp1, XMp2 (loads) | 66 | 71 | 61 | 43 | 51 | 35 |
-| XMpc1, XMpc2 (cascodes) | 142 | 162 | 134 | 99 | 118 | 90 |
+| XMt1, XMt2 (tails) | 370 | 253 | 487 | 248 | 130 | 366 |
+| XM1, XM2 (inputs) | 396 | 466 | 338 | 225 | 297 | 164 |
+| XMp1, XMp2 (loads) | 66 | 71 | 61 | 42 | 50 | 34 |
+| XMpc1, XMpc2 (cascodes) | 144 | 163 | 136 | 110 | 132 | 98 |
+| XMct1 to XMct4 (CMFB tails) | 295 | 166 | 418 | 295 | 167 | 418 |
+| XMa1 to XMa4 (CMFB pairs) | 243 | 227 | 268 | 243 | 227 | 267 |
+| XMcx, XMcy | 283 | 373 | 186 | 283 | 373 | 186 |
+| XMbc | 462 | 316 | 624 | 462 | 316 | 624 |
+| XMpd | 367 | 450 | 277 | 367 | 450 | 277 |
+| XMb0 (diode) | 122 | 226 | 24 | 122 | 226 | 24 |
 
-The OTA's output common mode falls with the swing (93 mV at tt, 113 mV at slow and 73 mV at
-fast at 0.3 V), which is what leaves the slow tail its smallest margin. At x1 = 0 and x2 at
-plus and minus 0.2 V (ideal x1 at vcm1) the cascodes keep 43, 58 and 41 mV and the loads 63,
-70 and 56 mV at tt, slow and fast. The bias and CMFB devices keep at least
-122 mV at every corner, except the diode XMb0 at fast (24 mV), where PSP's Vdsat of a
-weak-inversion device comes close to its gate-source voltage.
+Every device in the signal path keeps more than 30 mV at the x1 extremes of every corner. The
+diode XMb0 at fast reads 24 mV because PSP's Vdsat of a weak-inversion device comes close to
+its gate-source voltage; it is a diode and cannot leave saturation. Before the averaging CMFB
+the x1 common mode fell by up to 113 mV at 0.3 V, which left the slow tail 35 mV in the same
+fixture. With x2 at plus and minus 0.2 V and x1 at zero from ideal sources, the cascodes kept
+43, 58 and 41 mV and the loads 63, 70 and 56 mV at tt, slow and fast (run before the CMFB
+change, which does not move x2). The logic devices, power-down clamps, reset switch and the
+output floor are off or switches.
 
-The gmc_gm bench reads the small-signal Gm2 over x1 from -0.3 to +0.3 V, x1 made by int1:
+The gmc_gm bench reads the small-signal Gm2 over x1 from -0.3 to +0.3 V, x1 made by int1, in
+the clean-clone sign-off of commit 96856d7:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Gm2 at x1 = 0 | 6.157 uS | 6.062 uS | 6.307 uS |
-| Largest change from the value at zero (gm2_spread_pct) | 0.74 % | 2.78 % | 0.23 % |
+| Gm2 at x1 = 0 | 6.14 uS | 6.05 uS | 6.29 uS |
+| Largest change from the value at zero (gm2_spread_pct) | 2.83 % | 3.94 % | 2.55 % |
