@@ -44,17 +44,23 @@ def first_order(freq, responses):
     return pole, gains, misfit
 
 
+def _curve_points(x, current, what):
+    """x and current as equal one-dimensional arrays of at least five finite values."""
+    x = np.asarray(x, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if x.ndim != 1 or x.shape != current.shape or x.size < 5:
+        raise ValueError(f"{what} needs at least five (x1, current) points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(current))):
+        raise ValueError(f"{what} holds a value that is not finite")
+    return x, current
+
+
 def odd_cubic(x, current):
     """g1, c3 and the offset i0 of current = i0 + g1 x (1 + c3 x^2), least squares.
 
     Returns (g1, c3, i0, misfit), the misfit relative to the largest current.
     """
-    x = np.asarray(x, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if x.ndim != 1 or x.shape != current.shape or x.size < 5:
-        raise ValueError("the Gm curve needs at least five (x1, current) points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(current))):
-        raise ValueError("the Gm curve holds a value that is not finite")
+    x, current = _curve_points(x, current, "the Gm curve")
     if x.min() >= 0 or x.max() <= 0:
         raise ValueError("the Gm sweep must span both signs of x1")
     design = np.column_stack([np.ones_like(x), x, x**3])
@@ -74,12 +80,7 @@ def driven_gm_curve(x1, current, span):
     x1 is the state that int1 made at each trim step, so it is monotonic but not evenly spaced.
     The sweep must reach -span and +span.
     """
-    x1 = np.asarray(x1, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if x1.ndim != 1 or x1.shape != current.shape or x1.size < 5:
-        raise ValueError("the driven Gm sweep needs at least five (x1, current) points")
-    if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(current))):
-        raise ValueError("the driven Gm sweep holds a value that is not finite")
+    x1, current = _curve_points(x1, current, "the driven Gm sweep")
     if not span > 0:
         raise ValueError("the span must be positive")
     steps = np.diff(x1)
