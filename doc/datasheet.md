@@ -59,7 +59,8 @@ The fit assumes the monitor amplifier's 2 kOhm source impedance on each input
 with Rin (210 kOhm at tt, 189 to 231 kOhm over the resistor corners), so a source that differs
 from the fitted one by dR scales the estimate by about dR/212 kOhm. At 0.9 full scale the DC
 error measured at tt leaves 0.25 % of full scale below the 0.3 % rows, which a 0.5 kOhm offset
-uses half of (0.21 %), hence the range in the table.
+uses half of (0.21 %), hence the range in the table. The range is worked out from that
+sensitivity and has not been simulated at a source other than 2 kOhm.
 
 The sign-off corners are tt (tt, 1.2 V, 27 C, typical passives), slow (ss, 1.08 V, -40 C,
 worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives).
