@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer sequencer-tb clock flow plots test signoff check dc crossed crossed-runs tolerance trtol clean
+.PHONY: all sequencer sequencer-tb clock flow layout plots test signoff check dc crossed crossed-runs tolerance trtol clean
 
 all: sequencer clock
 
@@ -23,10 +23,27 @@ build/bench/clock.spi: benches/clock.tcl
 flow:
 	tclsh flow/sequencer_flow.tcl build/flow
 
+# LAYOUT
+# ota, int1_rc and the int1 assembly drawn by flow/layout.tcl, Magic's DRC of each on a flat
+# copy, and netgen's LVS of the assembly, which the sign-off does not see.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	$(MAGIC) flow/layout.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; cat build/layout/*.drc; exit 1; }
+	grep -h "Magic DRC" build/layout.log
+	$(MAGIC) flow/extract.tcl > build/layout/extract.log 2>&1 || { tail -n 20 build/layout/extract.log; exit 1; }
+	netgen -batch source flow/lvs.tcl > build/layout/lvs/netgen.log 2>&1
+	grep -q "Circuits match uniquely" build/layout/lvs/int1.lvs || { tail -n 40 build/layout/lvs/int1.lvs; exit 1; }
+	! grep -q "Property errors were found" build/layout/lvs/int1.lvs || { grep -B2 -A10 "Property errors" build/layout/lvs/int1.lvs; exit 1; }
+	echo "int1 assembly: netgen LVS match"
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer clock
+signoff: sequencer clock layout
+	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run signoff/int1_rc.toml
 	$(SIGNOFF) run signoff/tekra.toml
 
 check: test signoff

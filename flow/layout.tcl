@@ -233,7 +233,54 @@ proc draw_int1_rc {} {
 }
 
 # ASSEMBLY
+proc leaf_pins {cell} {
+    pushstack $cell
+    save $cell
+    popstack
+    set pins [dict create]
+    set handle [open $cell.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^rlabel (\S+) (\S+) (\S+) (\S+) (\S+) \S+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
+            dict set pins $name [list $layer [expr {($x1 + $x2) * $::grid / 2.0}] [expr {($y1 + $y2) * $::grid / 2.0}]]
+        }
+    }
+    close $handle
+    return $pins
+}
+
 proc draw_int1 {} {
+    getcell ota child 0 0 parent 0um 0um
+    identify xota
+    getcell int1_rc child 0 0 parent 0um 0um
+    identify xrc
+
+    # straps across the gap
+    foreach net {vss vdd} {
+        set y $::strap($net)
+        rect metal3 -1 [expr {$y - 0.5}] 5 [expr {$y + 0.5}]
+    }
+    foreach net {vgp vgn x1p x1n} {
+        set y $::strap($net)
+        rect metal3 -1 [expr {$y - 0.3}] 5 [expr {$y + 0.3}]
+    }
+
+    # The sense inputs of the common-mode loop join the outputs in the gap.
+    foreach {sense output} {cmsp x1p cmsn x1n} {
+        rect metal3 -1 [expr {$::strap($sense) - 0.3}] 0.6 [expr {$::strap($sense) + 0.3}]
+        rect metal3 0 [expr {$::strap($output) - 0.3}] 0.6 [expr {$::strap($sense) + 0.3}]
+    }
+
+    # ports
+    foreach net {vss vdd x1p x1n} {
+        set y $::strap($net)
+        pin $net metal3 1.5 [expr {$y - 0.3}] 2.5 [expr {$y + 0.3}]
+    }
+    set outer [dict merge [dict filter [leaf_pins ota] key vcm1 ib en] \
+        [dict filter [leaf_pins int1_rc] key up un dp dn tp tn rst]]
+    dict for {name where} $outer {
+        lassign $where layer x y
+        pin $name $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
 }
 
 # MAIN
