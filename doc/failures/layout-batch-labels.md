@@ -10,4 +10,4 @@ Magic's label and port queries act on the box of a layout window, which a batch 
 
 ## Fix
 
-`make_device` in `flow/layout.tcl` saves every generated cell once and reads its `.mag` text: the contact rectangles, the labels and `FIXED_BBOX`. `columns`, `port_at` and `bbox` work from that record and from the placement, with no query to Magic. Every Magic run in the Makefile also has its output kept in a log, so that a hang is seen as a stopped step, not a silent one.
+`make_device` in `flow/layout.tcl` saves every generated cell once and reads its `.mag` text: the contact rectangles, the labels and `FIXED_BBOX`. `columns`, `port_at` and `bbox` work from that record and from the placement, with no query to Magic.
