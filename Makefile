@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer sequencer-tb clock flow layout plots test signoff check dc crossed crossed-runs tolerance trtol clean
+.PHONY: all sequencer sequencer-tb clock flow layout plots plots-layout test signoff check dc crossed crossed-runs tolerance trtol clean
 
 all: sequencer clock
 
@@ -60,6 +60,18 @@ plots: sequencer clock
 	rm -rf build/plots
 	$(SIGNOFF) sim signoff/tekra.toml sndr --corner $(PLOT_CORNER) --samples 0 --out build/plots/run
 	$(PYTHON) doc/plots/plot.py build/plots/run/spec/sndr/$(PLOT_CORNER) doc/plots
+
+# LAYOUT PLOTS
+# The OTA's loop at PLOT_CORNER on the schematic and on the extraction, and a picture of int1.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots-layout: layout
+	rm -rf build/plots-layout
+	$(SIGNOFF) sim signoff/ota.toml ota_loop --corner $(PLOT_CORNER) --schematic --out build/plots-layout/schematic
+	$(SIGNOFF) sim signoff/ota.toml ota_loop --corner $(PLOT_CORNER) --out build/plots-layout/extracted
+	$(PYTHON) doc/plots/loop.py build/plots-layout/schematic/spec/ota_loop/$(PLOT_CORNER)/loop.txt \
+	    build/plots-layout/extracted/spec/ota_loop/$(PLOT_CORNER)/loop.txt doc/plots/ota-loop.png --corner $(PLOT_CORNER)
+	$(KLAYOUT_PYTHON) doc/plots/layout.py build/layout/int1.gds doc/plots/int1-layout.png
 
 # CROSSED CORNERS
 # Each block bench at each corner of benches/crossed.toml, two simulations at a time. A run

@@ -70,5 +70,6 @@ echo "pm_deg = $&pm_deg"
 echo "loop_ugf_hz = $&ugf_hz"
 echo "loop_10hz_db = $&loop_dc_db"
 print loop_deg[0] loop_db[80] loop_deg[80] loop_db[160] loop_deg[160]
+wrdata loop.txt loop_db loop_deg
 .endc
 .end
