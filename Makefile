@@ -33,6 +33,7 @@ layout:
 	$(MAGIC) flow/layout.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; cat build/layout/*.drc; exit 1; }
 	grep -h "Magic DRC" build/layout.log
 	$(MAGIC) flow/extract.tcl > build/layout/extract.log 2>&1 || { tail -n 20 build/layout/extract.log; exit 1; }
+	mkdir -p build/layout/lvs
 	netgen -batch source flow/lvs.tcl > build/layout/lvs/netgen.log 2>&1
 	grep -q "Circuits match uniquely" build/layout/lvs/int1.lvs || { tail -n 40 build/layout/lvs/int1.lvs; exit 1; }
 	! grep -q "Property errors were found" build/layout/lvs/int1.lvs || { grep -B2 -A10 "Property errors" build/layout/lvs/int1.lvs; exit 1; }

@@ -291,17 +291,24 @@ cd $out/cells
 set cells {ota int1_rc int1}
 if {[info exists env(LAYOUT_CELLS)]} {set cells $env(LAYOUT_CELLS)}
 
-foreach cell $cells {
-    begin_cell $cell
-    draw_$cell
-    end_cell
-    gds write $out/$cell.gds
+# A batch Magic that meets an error leaves with status 0, so the error is caught here.
+if {[catch {
+    foreach cell $cells {
+        begin_cell $cell
+        draw_$cell
+        end_cell
+        gds write $out/$cell.gds
+    }
+} problem]} {
+    puts stderr "drawing failed: $problem"
+    exit 1
 }
 
 # Magic checks each cell alone, where the generators' own small pads break the area rules,
 # so the DRC runs on a flat copy.
 set failed 0
 foreach cell $cells {
+    load $cell
     flatten ${cell}_flat
     load ${cell}_flat
     select top cell

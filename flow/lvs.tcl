@@ -2,6 +2,7 @@
 # netgen -batch source flow/lvs.tcl, from the project's root, after flow/extract.tcl
 
 set out build/layout/lvs
+file mkdir $out
 
 # SCHEMATIC
 # The wrapper's plain C elements are estimates of the straps and would count as devices.
@@ -17,7 +18,6 @@ foreach file {circuits/ota.spice circuits/int1_rc.spice circuits/int1.spice} {
 close $schematic
 
 # COMPARE
-# The layout's top cell is the flattened int1_flat; netgen matches it against int1.
-lvs "$out/int1.layout.spice int1_flat" "$out/int1.schematic.spice int1" \
+lvs "build/layout/extract/int1.layout.spice int1" "$out/int1.schematic.spice int1" \
     $env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl $out/int1.lvs
 quit
