@@ -27,8 +27,8 @@ Xdi vdd 0 low vdd vdd x2p x2n ib_dac daci
 Xsf vdd 0 x2p x2n tp tn ib_sf vdd sfbuf
 
 * LOADS
-Cwgp vgp 0 8f
-Cwgn vgn 0 8f
+Cwgp vgp 0 1f
+Cwgn vgn 0 1f
 Ccmp1p x1p 0 50f      $ comparator 1 input
 Ccmp1n x1n 0 50f
 Cwx1p x1p 0 40f

@@ -24,8 +24,8 @@ Rtn tap tn 20k
 * written out here with its wire loads. The CMFB senses the OTA side and stays closed.
 Xota vdd 0 vgp vgn outp outn outp outn vcm1 ib en ota
 Xrc vdd 0 up un vgp vgn x1p x1n dp dn tp tn rst int1_rc
-Cwgp vgp 0 8f
-Cwgn vgn 0 8f
+Cwgp vgp 0 1f
+Cwgn vgn 0 1f
 Clp x1p 0 0.3p     $ gmc, comparator and wire
 Cln x1n 0 0.3p
 

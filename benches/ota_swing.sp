@@ -29,8 +29,8 @@ Rtn tap tn 20k
 * DUT
 Xota vdd 0 vgp vgn x1p x1n x1p x1n vcm1 ib en ota
 Xrc vdd 0 up un vgp vgn x1p x1n dp dn tp tn rst int1_rc
-Cwgp vgp 0 8f
-Cwgn vgn 0 8f
+Cwgp vgp 0 1f
+Cwgn vgn 0 1f
 Rfbp x1n vgp {rfb}
 Rfbn x1p vgn {rfb}
 
