@@ -207,6 +207,117 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# STRIPS, RINGS AND PLATES
+# Placement by the lower-left or upper-left corner of the cell's bbox
+proc place_corner {name cell x y} {
+    lassign [dict get $::cellgeo($cell) bbox] x1 y1
+    return [place $name $cell [expr {$x - $x1}] [expr {$y - $y1}]]
+}
+
+proc place_top {name cell x y} {
+    lassign [dict get $::cellgeo($cell) bbox] x1 y1 x2 y2
+    return [place $name $cell [expr {$x - $x1}] [expr {$y - $y2}]]
+}
+
+# Tap ring to a metal3 track from the ring's lower-left corner. On nf 1 devices the via of
+# ring_down lands on column 0, so this one is used there.
+proc ring_corner {name y} {
+    lassign [bbox $name] x1 y1
+    set x [expr {$x1 + 0.065}]
+    via 1 $x $y1
+    vwire metal2 $x $y1 $y
+    via 2 $x $y
+}
+
+# Resistor head (R1 top, R2 bottom) to a metal3 track at y
+proc head_to {name port y} {
+    lassign [lindex [port_at $name $port] 0] x hy
+    vwire metal2 $x $hy $y
+    via 2 $x $y
+    return $x
+}
+
+# Resistor head shorted to its own tap ring, for grounded dummies
+proc head_to_ring {name port} {
+    lassign [lindex [port_at $name $port] 0] x hy
+    lassign [bbox $name] x1 y1 x2 y2
+    set ry [expr {$hy > ($y1 + $y2) / 2.0 ? $y2 : $y1}]
+    rect metal1 [expr {$x - 0.15}] [expr {min($hy, $ry)}] [expr {$x + 0.15}] [expr {max($hy, $ry)}]
+    rect metal2 [expr {$x - 0.18}] [expr {$hy - 0.25}] [expr {$x + 0.18}] [expr {$hy + 0.25}]
+}
+
+# Metal4 between two metal3 tracks
+proc riser {x y1 y2} {
+    via 3 $x $y1
+    vwire metal4 $x $y1 $y2 0.3
+    via 3 $x $y2
+}
+
+# The unused bottom gate contact of a small MOS is below the metal1 minimum area on its own
+proc gate_pad {name} {
+    lassign [origin $name] x y
+    set gy [expr {2 * $y - [lindex [port_at $name G] 0 1]}]
+    rect metal1 [expr {$x - 0.3}] [expr {$gy - 0.08}] [expr {$x + 0.3}] [expr {$gy + 0.08}]
+}
+
+# Metal3 track up to TopMetal2. A MIM top plate is reached from TopMetal2 through TopVia2,
+# because Magic flags every TopMetal1 tab that crosses the MIM edge (MIM.e).
+proc top_stack {x y} {
+    stack $x $y 3 5
+    rect metal5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    big_via 5 $x $y 0.31
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    big_via 6 $x $y 0.95
+    rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+proc big_via {level x y h} {
+    box values [expr {$x - $h}]um [expr {$y - $h}]um [expr {$x + $h}]um [expr {$y + $h}]um
+    units internal
+    sg13g2::via${level}_draw
+    units microns
+}
+
+# A row of abutting rppd strips, tops aligned at y. Each strip is {name cell top bottom}, with
+# the nets of its heads; a dummy has "-" for both and is grounded through its ring. Heads go
+# to metal3 tracks in the channel above (near) and below (far); nets missing from a channel
+# go to the bus at the gap. Track spans are collected in the caller's array spans.
+proc resistor_row {strips x y near far bus spansName} {
+    upvar $spansName spans
+    set index 0
+    foreach strip $strips {
+        lassign $strip name cell top bottom
+        place_top $name $cell $x $y
+        resistor_hints $name
+        set x [lindex [bbox $name] 2]
+        if {$top eq "-"} {
+            head_to_ring $name R1
+            head_to_ring $name R2
+            head_to $name R1 [dict get $bus vss]
+            if {[dict exists $far vss]} {
+                lappend spans(far,vss) [head_to $name R2 [dict get $far vss]]
+            }
+            continue
+        }
+        if {[dict exists $near $top]} {
+            lappend spans(near,$top) [head_to $name R1 [dict get $near $top]]
+        } else {
+            lappend spans(bus,$top) [head_to $name R1 [dict get $bus $top]]
+        }
+        lappend spans(far,$bottom) [head_to $name R2 [dict get $far $bottom]]
+    }
+    return $x
+}
+
+proc draw_spans {channel tracks spansName} {
+    upvar $spansName spans
+    dict for {net y} $tracks {
+        if {![info exists spans($channel,$net)]} continue
+        set xs $spans($channel,$net)
+        hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
 # CELL FRAME
 # Both leaves are drawn in one frame. The ota lies at x <= 0 and int1_rc at x >= 4, and their
 # joining pins meet at the gap on metal3, 0.6 um tall (1 um for the supplies), centred at these y.
@@ -230,6 +341,228 @@ proc draw_ota {} {
 
 # INT1_RC
 proc draw_int1_rc {} {
+    global strap
+
+    # RESET SWITCHES
+    # No generator vias on the columns, whose metal2 would sit too close to the gate via
+    set mos {l 0.13 nf 1 guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0}
+    set row 19.5
+    set x 6.5
+    foreach {name w} {mvn 10 mxn 2 mri 0.5} {
+        place_corner $name [make_device sg13_lv_nmos w $w {*}$mos] $x $row
+        set x [lindex [bbox $name] 2]
+    }
+    set gap $x
+    set x [expr {$x + 2.0}]
+    foreach {name w} {mrip 1 mxp 2 mvp 10} {
+        place_corner $name [make_device sg13_lv_pmos w $w {*}$mos] $x $row
+        set x [lindex [bbox $name] 2]
+    }
+    set rstb_x [expr {($gap + [lindex [bbox mrip] 0]) / 2.0}]
+
+    set rstb_low 17.8
+    set rstb_high 31.6
+    set rst_high 32.2
+    foreach {name drain source} {mvn vgp vgn mxn x1p x1n mxp x1p x1n mvp vgp vgn} {
+        column_down $name 0 $strap($drain)
+        column_down $name 1 $strap($source)
+    }
+    column_down mri 0 $rstb_low
+    column_down mri 1 $strap(vss)
+    column_down mrip 0 $rstb_low
+    column_down mrip 1 $strap(vdd)
+    ring_corner mvn $strap(vss)
+    ring_corner mrip $strap(vdd)
+    foreach name {mvn mxn mri mrip mxp mvp} {gate_pad $name}
+    foreach name {mvn mxn mri mrip} {gate_up $name 0 $rst_high}
+    foreach name {mxp mvp} {gate_up $name 0 $rstb_high}
+
+    foreach name {mvn mxn mri mrip mxp mvp} {
+        set gate($name) [expr {([lindex [columns $name] 0 0] + [lindex [columns $name] 1 0]) / 2.0}]
+    }
+    hwire metal3 $rstb_low [lindex [columns mri] 0 0] [lindex [columns mrip] 0 0]
+    riser $rstb_x $rstb_low $rstb_high
+    hwire metal3 $rstb_high $rstb_x $gate(mvp)
+    hwire metal3 $rst_high $gate(mvn) $gate(mrip)
+
+    # INTEGRATING CAPACITORS
+    # One row in ABBA BAAB order. A p unit has vgp on its top plate and x1n on its bottom plate.
+    set cap [make_device cap_cmim w 23.75 l 23.75]
+    set half [lindex [dict get $::cellgeo($cap) bbox] 2]
+    set plate [lindex [dict get $::cellgeo($cap) mimcapcontact] 0 1]
+    set pitch 26.2
+    set left 20.5
+    set cy [expr {$row + 0.025 + $half}]
+    set shields {5.6 8.0 10.4}
+    set risers {19.0}
+    array set count {p 0 n 0}
+    set k 0
+    foreach side {p n n p n p p n} {
+        set cx [expr {$left + $half + $k * $pitch}]
+        place c1$side[incr count($side)] $cap $cx $cy
+        incr k
+        lappend risers $cx
+        if {$side eq "p"} {
+            lassign {vgp x1n} top bottom
+        } else {
+            lassign {vgn x1p} top bottom
+        }
+        set tx [expr {$cx - 6.0}]
+        top_stack $tx $strap($top)
+        set ty [expr {$cy + $plate + 1.5}]
+        big_via 6 $tx $ty 0.95
+        rect metal7 [expr {$tx - 1.0}] $strap($top) [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+        lappend spans(bus,$top) $tx
+        set bx [expr {$cx + 6.0}]
+        stack $bx $strap($bottom) 3 5
+        rect metal5 [expr {$bx - 0.5}] [expr {$strap($bottom) - 0.5}] [expr {$bx + 0.5}] [expr {$cy - $half + 0.5}]
+        lappend spans(bus,$bottom) $bx
+    }
+    set right [expr {$left + 7 * $pitch + 2 * $half}]
+    set ceiling [expr {$cy + $half}]
+
+    # RESISTOR CHANNELS
+    set top -4.2
+    set bus [dict create vss $strap(vss) vgp $strap(vgp) vgn $strap(vgn)]
+    set near_r {}
+    set y 0.9
+    foreach net {inp1 inn1 dacp1 dacn1 dacp2 dacn2 dacp4 dacn4} {
+        dict set near_r $net $y
+        set y [expr {$y - 0.6}]
+    }
+    set near_t {}
+    set y 0.9
+    foreach net {tpa tna tnp tnn} {
+        dict set near_t $net $y
+        set y [expr {$y - 0.6}]
+    }
+
+    # T-NETWORK
+    # Arms interleaved p and n, with the virtual-ground units at the left end so that no
+    # near track crosses their heads.
+    set long [make_device rppd w 0.5 l 1033.6 bar 0]
+    set height [expr {[lindex [dict get $::cellgeo($long) bbox] 3] * 2}]
+    set far_t {}
+    set y [expr {$top - $height - 1.0}]
+    foreach net {tpb tnb tpa tna tp tn} {
+        dict set far_t $net $y
+        set y [expr {$y - 0.6}]
+    }
+    set floor [expr {$y - 0.9}]
+    set x0 20.0
+    set x [resistor_row [list \
+        [list dt0 $long - -] \
+        [list rtbp2 $long vgn tpb] \
+        [list rtbn2 $long vgp tnb] \
+        [list rtbn1 $long tnn tnb] \
+        [list rtbp1 $long tnp tpb] \
+        [list rtap2 $long tnp tpa] \
+        [list rtan2 $long tnn tna] \
+        [list rtan1 $long tna tn] \
+        [list rtap1 $long tpa tp] \
+        [list dt9 $long - -]] $x0 $top $near_t $far_t $bus spans]
+    foreach {net name} {tpa rtap1 tna rtan1} {
+        set rx [expr {[lindex [port_at $name R1] 0 0] + 0.81}]
+        riser $rx [dict get $near_t $net] [dict get $far_t $net]
+        lappend spans(near,$net) $rx
+        lappend spans(far,$net) $rx
+    }
+
+    # Shunt beside the arms, its lower head brought up on metal4 to the tnn track
+    set short [make_device rppd w 0.5 l 49.5 bar 0]
+    place_top rshunt $short $x $top
+    resistor_hints rshunt
+    lappend spans(near,tnp) [head_to rshunt R1 [dict get $near_t tnp]]
+    set sy [expr {[lindex [bbox rshunt] 1] - 1.0}]
+    set sx [head_to rshunt R2 $sy]
+    set rx [expr {$sx + 0.81}]
+    hwire metal3 $sy $sx $rx
+    riser $rx $sy [dict get $near_t tnn]
+    lappend spans(near,tnn) $rx
+
+    set tp_x [expr {$x0 - 0.3}]
+    set tn_x [expr {$x + 0.3}]
+    lappend spans(far,tp) $tp_x
+    lappend spans(far,tn) $tn_x
+    draw_spans near $near_t spans
+    draw_spans far $far_t spans
+    pin tp metal3 [expr {$tp_x - 0.3}] $floor [expr {$tp_x + 0.3}] [dict get $far_t tp]
+    pin tn metal3 [expr {$tn_x - 0.3}] $floor [expr {$tn_x + 0.3}] [dict get $far_t tn]
+
+    # INPUT AND DAC RESISTORS
+    # Common centroid: Rdac units of both sides alternate in two groups of six around the
+    # four Rin units (ABBA), with grounded strips between the groups and at the ends. The
+    # dp and dn units are at the left end, the virtual-ground units next to Rin.
+    set unit [make_device rppd w 0.5 l 206.5 bar 0]
+    set height [expr {[lindex [dict get $::cellgeo($unit) bbox] 3] * 2}]
+    set far_r {}
+    set y [expr {$top - $height - 1.0}]
+    foreach net {inp1 inn1 up un dacp5 dacn5 dacp3 dacn3 dacp1 dacn1 vss dp dn} {
+        dict set far_r $net $y
+        set y [expr {$y - 0.6}]
+    }
+    set width [expr {2 * [lindex [dict get $::cellgeo($unit) bbox] 2]}]
+    set x0 [expr {$right - 1.0 - 20 * $width}]
+    resistor_row [list \
+        [list dr0 $unit - -] \
+        [list rdacp1 $unit dacp1 dp] \
+        [list rdacn1 $unit dacn1 dn] \
+        [list rdacp2 $unit dacp2 dacp1] \
+        [list rdacn2 $unit dacn2 dacn1] \
+        [list rdacp3 $unit dacp2 dacp3] \
+        [list rdacn3 $unit dacn2 dacn3] \
+        [list dr7 $unit - -] \
+        [list rinp1 $unit inp1 up] \
+        [list rinn1 $unit inn1 un] \
+        [list rinn2 $unit vgn inn1] \
+        [list rinp2 $unit vgp inp1] \
+        [list dr12 $unit - -] \
+        [list rdacn6 $unit vgp dacn5] \
+        [list rdacp6 $unit vgn dacp5] \
+        [list rdacn4 $unit dacn4 dacn3] \
+        [list rdacp4 $unit dacp4 dacp3] \
+        [list rdacn5 $unit dacn4 dacn5] \
+        [list rdacp5 $unit dacp4 dacp5] \
+        [list dr19 $unit - -]] $x0 $top $near_r $far_r $bus spans
+    foreach {net name} {dacp1 rdacp1 dacn1 rdacn1 inp1 rinp1 inn1 rinn1} {
+        set rx [expr {[lindex [port_at $name R1] 0 0] + 0.81}]
+        riser $rx [dict get $near_r $net] [dict get $far_r $net]
+        lappend spans(near,$net) $rx
+        lappend spans(far,$net) $rx
+    }
+    foreach net {up un dp dn} {
+        lappend spans(far,$net) [expr {$right - 0.15}]
+    }
+    draw_spans near $near_r spans
+    draw_spans far $far_r spans
+    foreach net {up un dp dn} {
+        set y [dict get $far_r $net]
+        pin $net metal3 [expr {$right - 1.0}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+
+    # GAP PINS AND BUS
+    foreach net {vss vdd vgp vgn x1p x1n} {
+        set h [expr {$net in {vss vdd} ? 0.5 : 0.3}]
+        pin $net metal3 4 [expr {$strap($net) - $h}] 6 [expr {$strap($net) + $h}]
+    }
+    rect metal3 4 [expr {$strap(vss) - 0.5}] [expr {$right - 0.5}] [expr {$strap(vss) + 0.5}]
+    rect metal3 4 [expr {$strap(vdd) - 0.5}] [expr {[lindex [columns mrip] 1 0] + 0.5}] [expr {$strap(vdd) + 0.5}]
+    foreach net {vgp vgn x1p x1n} {
+        hwire metal3 $strap($net) 4.15 [tcl::mathfunc::max {*}$spans(bus,$net)]
+    }
+
+    # SHIELDS
+    # vss tracks above, below and between the virtual grounds, tied to the bus on metal4
+    foreach y $shields {
+        hwire metal3 $y 4.3 [expr {$right - 0.65}]
+    }
+    foreach x $risers {
+        via 3 $x $strap(vss)
+        foreach y $shields {via 3 $x $y}
+        vwire metal4 $x $strap(vss) [lindex $shields end] 0.3
+    }
+
+    pin rst metal3 [expr {$gate(mvn) - 0.3}] [expr {$rst_high - 0.15}] [expr {$gate(mvn) + 0.3}] $ceiling
 }
 
 # ASSEMBLY
