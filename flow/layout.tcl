@@ -346,19 +346,23 @@ proc draw_int1_rc {} {
     # RESET SWITCHES
     # No generator vias on the columns, whose metal2 would sit too close to the gate via
     set mos {l 0.13 nf 1 guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0}
+    # Rings of unequal height are not abutted, because their contact bars would overlap out of
+    # step (CntB in KLayout). They stand 0.6 apart and are joined along the bottom on metal1.
     set row 19.5
     set x 6.5
-    foreach {name w} {mvn 10 mxn 2 mri 0.5} {
-        place_corner $name [make_device sg13_lv_nmos w $w {*}$mos] $x $row
-        set x [lindex [bbox $name] 2]
+    foreach {type devices} {sg13_lv_nmos {mvn 10 mxn 2 mri 0.5} sg13_lv_pmos {mrip 1 mxp 2 mvp 10}} {
+        set previous ""
+        foreach {name w} $devices {
+            place_corner $name [make_device $type w $w {*}$mos] $x $row
+            if {$previous ne ""} {
+                rect metal1 [lindex [bbox $previous] 2] [expr {$row - 0.08}] $x [expr {$row + 0.08}]
+            }
+            set previous $name
+            set x [expr {[lindex [bbox $name] 2] + 0.6}]
+        }
+        set x [expr {$x + 1.4}]
     }
-    set gap $x
-    set x [expr {$x + 2.0}]
-    foreach {name w} {mrip 1 mxp 2 mvp 10} {
-        place_corner $name [make_device sg13_lv_pmos w $w {*}$mos] $x $row
-        set x [lindex [bbox $name] 2]
-    }
-    set rstb_x [expr {($gap + [lindex [bbox mrip] 0]) / 2.0}]
+    set rstb_x [expr {([lindex [bbox mri] 2] + [lindex [bbox mrip] 0]) / 2.0}]
 
     set rstb_low 17.8
     set rstb_high 31.6
@@ -468,10 +472,14 @@ proc draw_int1_rc {} {
         lappend spans(far,$net) $rx
     }
 
-    # Shunt beside the arms, its lower head brought up on metal4 to the tnn track
+    # Shunt beside the arms, 0.6 apart for the same reason as the switches, its lower head
+    # brought up on metal4 to the tnn track
     set short [make_device rppd w 0.5 l 49.5 bar 0]
-    place_top rshunt $short $x $top
+    place_top rshunt $short [expr {$x + 0.6}] $top
     resistor_hints rshunt
+    set bridge [expr {$top - 20.0}]
+    rect metal1 $x [expr {$bridge - 0.15}] [expr {$x + 0.6}] [expr {$bridge + 0.15}]
+    set x [lindex [bbox rshunt] 2]
     lappend spans(near,tnp) [head_to rshunt R1 [dict get $near_t tnp]]
     set sy [expr {[lindex [bbox rshunt] 1] - 1.0}]
     set sx [head_to rshunt R2 $sy]
