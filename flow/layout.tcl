@@ -390,40 +390,58 @@ proc draw_int1_rc {} {
     hwire metal3 $rst_high $gate(mvn) $gate(mrip)
 
     # INTEGRATING CAPACITORS
-    # One row in ABBA BAAB order. A p unit has vgp on its top plate and x1n on its bottom plate.
+    # Two rows, ABBA over BAAB. A p unit has vgp on its top plate and x1n on its bottom plate.
+    # The lower row drops straight onto the bus. The upper row comes down the 2.4 um gap left of
+    # its column, the bottom plate on metal5 and the top plate on TopMetal2.
     set cap [make_device cap_cmim w 23.75 l 23.75]
     set half [lindex [dict get $::cellgeo($cap) bbox] 2]
     set plate [lindex [dict get $::cellgeo($cap) mimcapcontact] 0 1]
-    set pitch 26.2
-    set left 20.5
-    set cy [expr {$row + 0.025 + $half}]
+    set gap 2.4
+    set left 22.0
+    set lower [expr {$row + 0.025 + $half}]
+    set upper [expr {$lower + 2 * $half + $gap}]
     set shields {5.6 8.0 10.4}
     set risers {19.0}
     array set count {p 0 n 0}
-    set k 0
-    foreach side {p n n p n p p n} {
-        set cx [expr {$left + $half + $k * $pitch}]
-        place c1$side[incr count($side)] $cap $cx $cy
-        incr k
-        lappend risers $cx
-        if {$side eq "p"} {
-            lassign {vgp x1n} top bottom
-        } else {
-            lassign {vgn x1p} top bottom
+    foreach {cy sides} [list $lower {p n n p} $upper {n p p n}] {
+        set k 0
+        foreach side $sides {
+            set cx [expr {$left + $gap + $half + $k * (2 * $half + $gap)}]
+            place c1$side[incr count($side)] $cap $cx $cy
+            incr k
+            if {$side eq "p"} {
+                lassign {vgp x1n} top bottom
+            } else {
+                lassign {vgn x1p} top bottom
+            }
+            if {$cy == $lower} {
+                lappend risers $cx
+                set tx [expr {$cx - 6.0}]
+                set bx [expr {$cx + 6.0}]
+                set ty [expr {$cy + $plate + 1.5}]
+                big_via 6 $tx $ty 0.95
+                rect metal7 [expr {$tx - 1.0}] $strap($top) [expr {$tx + 1.0}] [expr {$ty + 1.0}]
+                rect metal5 [expr {$bx - 0.5}] [expr {$strap($bottom) - 0.5}] [expr {$bx + 0.5}] [expr {$cy - $half + 0.5}]
+            } else {
+                set tx [expr {$cx - $half - $gap / 2.0}]
+                set bx $tx
+                set vx [expr {$cx + $plate + 1.5}]
+                set vy [expr {$cy + $plate + 1.5}]
+                big_via 6 $vx $vy 0.95
+                rect metal7 [expr {$tx - 1.0}] $strap($top) [expr {$tx + 1.0}] [expr {$vy + 1.0}]
+                rect metal7 [expr {$tx - 1.0}] [expr {$vy - 1.0}] [expr {$vx + 1.0}] [expr {$vy + 1.0}]
+                set by [expr {$cy - $half + 1.0}]
+                rect metal5 [expr {$bx - 0.5}] [expr {$strap($bottom) - 0.5}] [expr {$bx + 0.5}] [expr {$by + 0.5}]
+                rect metal5 [expr {$bx - 0.5}] [expr {$by - 0.5}] [expr {$cx - $half + 0.5}] [expr {$by + 0.5}]
+            }
+            top_stack $tx $strap($top)
+            stack $bx $strap($bottom) 3 5
+            lappend spans(bus,$top) $tx
+            lappend spans(bus,$bottom) $bx
         }
-        set tx [expr {$cx - 6.0}]
-        top_stack $tx $strap($top)
-        set ty [expr {$cy + $plate + 1.5}]
-        big_via 6 $tx $ty 0.95
-        rect metal7 [expr {$tx - 1.0}] $strap($top) [expr {$tx + 1.0}] [expr {$ty + 1.0}]
-        lappend spans(bus,$top) $tx
-        set bx [expr {$cx + 6.0}]
-        stack $bx $strap($bottom) 3 5
-        rect metal5 [expr {$bx - 0.5}] [expr {$strap($bottom) - 0.5}] [expr {$bx + 0.5}] [expr {$cy - $half + 0.5}]
-        lappend spans(bus,$bottom) $bx
     }
-    set right [expr {$left + 7 * $pitch + 2 * $half}]
-    set ceiling [expr {$cy + $half}]
+    set right [expr {$left + 4 * (2 * $half + $gap)}]
+    set ceiling [expr {$upper + $half}]
 
     # RESISTOR CHANNELS
     set top -4.2
