@@ -278,13 +278,11 @@ proc big_via {level x y h} {
     units microns
 }
 
-# A row of abutting rppd strips, tops aligned at y. Each strip is {name cell top bottom}, with
-# the nets of its heads; a dummy has "-" for both and is grounded through its ring. Heads go
-# to metal3 tracks in the channel above (near) and below (far); nets missing from a channel
-# go to the bus at the gap. Track spans are collected in the caller's array spans.
+# Abutting rppd strips, tops aligned at y, given as {name cell top bottom} with the nets of the
+# two heads ("-" for a grounded dummy). Heads go to the metal3 tracks of the channels above
+# (near) and below (far), or else to the bus. Track ends are collected in spans.
 proc resistor_row {strips x y near far bus spansName} {
     upvar $spansName spans
-    set index 0
     foreach strip $strips {
         lassign $strip name cell top bottom
         place_top $name $cell $x $y
@@ -446,16 +444,16 @@ proc draw_int1_rc {} {
     # RESISTOR CHANNELS
     set top -4.2
     set bus [dict create vss $strap(vss) vgp $strap(vgp) vgn $strap(vgn)]
-    set near_r {}
+    set array_near {}
     set y 0.9
     foreach net {inp1 inn1 dacp1 dacn1 dacp2 dacn2 dacp4 dacn4} {
-        dict set near_r $net $y
+        dict set array_near $net $y
         set y [expr {$y - 0.6}]
     }
-    set near_t {}
+    set tnet_near {}
     set y 0.9
     foreach net {tpa tna tnp tnn} {
-        dict set near_t $net $y
+        dict set tnet_near $net $y
         set y [expr {$y - 0.6}]
     }
 
@@ -464,10 +462,10 @@ proc draw_int1_rc {} {
     # near track crosses their heads.
     set long [make_device rppd w 0.5 l 1033.6 bar 0]
     set height [expr {[lindex [dict get $::cellgeo($long) bbox] 3] * 2}]
-    set far_t {}
+    set tnet_far {}
     set y [expr {$top - $height - 1.0}]
     foreach net {tpb tnb tpa tna tp tn} {
-        dict set far_t $net $y
+        dict set tnet_far $net $y
         set y [expr {$y - 0.6}]
     }
     set floor [expr {$y - 0.9}]
@@ -482,10 +480,10 @@ proc draw_int1_rc {} {
         [list rtan2 $long tnn tna] \
         [list rtan1 $long tna tn] \
         [list rtap1 $long tpa tp] \
-        [list dt9 $long - -]] $x0 $top $near_t $far_t $bus spans]
+        [list dt9 $long - -]] $x0 $top $tnet_near $tnet_far $bus spans]
     foreach {net name} {tpa rtap1 tna rtan1} {
         set rx [expr {[lindex [port_at $name R1] 0 0] + 0.81}]
-        riser $rx [dict get $near_t $net] [dict get $far_t $net]
+        riser $rx [dict get $tnet_near $net] [dict get $tnet_far $net]
         lappend spans(near,$net) $rx
         lappend spans(far,$net) $rx
     }
@@ -498,22 +496,22 @@ proc draw_int1_rc {} {
     set bridge [expr {$top - 20.0}]
     rect metal1 $x [expr {$bridge - 0.15}] [expr {$x + 0.6}] [expr {$bridge + 0.15}]
     set x [lindex [bbox rshunt] 2]
-    lappend spans(near,tnp) [head_to rshunt R1 [dict get $near_t tnp]]
+    lappend spans(near,tnp) [head_to rshunt R1 [dict get $tnet_near tnp]]
     set sy [expr {[lindex [bbox rshunt] 1] - 1.0}]
     set sx [head_to rshunt R2 $sy]
     set rx [expr {$sx + 0.81}]
     hwire metal3 $sy $sx $rx
-    riser $rx $sy [dict get $near_t tnn]
+    riser $rx $sy [dict get $tnet_near tnn]
     lappend spans(near,tnn) $rx
 
     set tp_x [expr {$x0 - 0.3}]
     set tn_x [expr {$x + 0.3}]
     lappend spans(far,tp) $tp_x
     lappend spans(far,tn) $tn_x
-    draw_spans near $near_t spans
-    draw_spans far $far_t spans
-    pin tp metal3 [expr {$tp_x - 0.3}] $floor [expr {$tp_x + 0.3}] [dict get $far_t tp]
-    pin tn metal3 [expr {$tn_x - 0.3}] $floor [expr {$tn_x + 0.3}] [dict get $far_t tn]
+    draw_spans near $tnet_near spans
+    draw_spans far $tnet_far spans
+    pin tp metal3 [expr {$tp_x - 0.3}] $floor [expr {$tp_x + 0.3}] [dict get $tnet_far tp]
+    pin tn metal3 [expr {$tn_x - 0.3}] $floor [expr {$tn_x + 0.3}] [dict get $tnet_far tn]
 
     # INPUT AND DAC RESISTORS
     # Common centroid: Rdac units of both sides alternate in two groups of six around the
@@ -521,10 +519,10 @@ proc draw_int1_rc {} {
     # dp and dn units are at the left end, the virtual-ground units next to Rin.
     set unit [make_device rppd w 0.5 l 206.5 bar 0]
     set height [expr {[lindex [dict get $::cellgeo($unit) bbox] 3] * 2}]
-    set far_r {}
+    set array_far {}
     set y [expr {$top - $height - 1.0}]
     foreach net {inp1 inn1 up un dacp5 dacn5 dacp3 dacn3 dacp1 dacn1 vss dp dn} {
-        dict set far_r $net $y
+        dict set array_far $net $y
         set y [expr {$y - 0.6}]
     }
     set width [expr {2 * [lindex [dict get $::cellgeo($unit) bbox] 2]}]
@@ -549,20 +547,20 @@ proc draw_int1_rc {} {
         [list rdacp4 $unit dacp4 dacp3] \
         [list rdacn5 $unit dacn4 dacn5] \
         [list rdacp5 $unit dacp4 dacp5] \
-        [list dr19 $unit - -]] $x0 $top $near_r $far_r $bus spans
+        [list dr19 $unit - -]] $x0 $top $array_near $array_far $bus spans
     foreach {net name} {dacp1 rdacp1 dacn1 rdacn1 inp1 rinp1 inn1 rinn1} {
         set rx [expr {[lindex [port_at $name R1] 0 0] + 0.81}]
-        riser $rx [dict get $near_r $net] [dict get $far_r $net]
+        riser $rx [dict get $array_near $net] [dict get $array_far $net]
         lappend spans(near,$net) $rx
         lappend spans(far,$net) $rx
     }
     foreach net {up un dp dn} {
         lappend spans(far,$net) [expr {$right - 0.15}]
     }
-    draw_spans near $near_r spans
-    draw_spans far $far_r spans
+    draw_spans near $array_near spans
+    draw_spans far $array_far spans
     foreach net {up un dp dn} {
-        set y [dict get $far_r $net]
+        set y [dict get $array_far $net]
         pin $net metal3 [expr {$right - 1.0}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
 
@@ -588,6 +586,7 @@ proc draw_int1_rc {} {
         vwire metal4 $x $strap(vss) [lindex $shields end] 0.3
     }
 
+    # RESET INPUT
     pin rst metal3 [expr {$gate(mvn) - 0.3}] [expr {$rst_high - 0.15}] [expr {$gate(mvn) + 0.3}] $ceiling
 }
 
