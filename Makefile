@@ -36,13 +36,15 @@ dc: sequencer clock
 	$(SIGNOFF) sim signoff/tekra.toml dc --corner tt --at udc=0.45
 
 # DATASHEET PLOTS
-# One sndr run at the worst corner, then the spectrum, states and wake-up of the model.
+# One sndr run and one wakeup run at the worst corner, then the spectrum and states of the
+# model and the wake-up of the model beside the transistors.
 PLOT_CORNER ?= fast
 
 plots: sequencer clock
 	rm -rf build/plots
 	$(SIGNOFF) sim signoff/tekra.toml sndr --corner $(PLOT_CORNER) --samples 0 --out build/plots/run
-	$(PYTHON) doc/plots/plot.py build/plots/run/spec/sndr/$(PLOT_CORNER) doc/plots
+	$(SIGNOFF) sim signoff/tekra.toml wakeup --corner $(PLOT_CORNER) --samples 0 --out build/plots/wakeup
+	$(PYTHON) doc/plots/plot.py build/plots/run/spec/sndr/$(PLOT_CORNER) build/plots/wakeup/spec/wakeup/$(PLOT_CORNER) doc/plots
 
 # CROSSED CORNERS
 # Each block bench at each corner of benches/crossed.toml, two simulations at a time. A run

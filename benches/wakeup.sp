@@ -96,6 +96,16 @@ foreach case 1 2 3
     echo "ready_us = failed"
   end
 
+  * states of the first wake-up for the datasheet plot
+  if $case = 1
+    if ran
+      let state1 = v(xdut.x1p) - v(xdut.x1n)
+      let state2 = v(xdut.x2p) - v(xdut.x2n)
+      set wr_singlescale
+      wrdata wakeup_states.txt v(en) v(ready) state1 state2
+    end
+  end
+
   * comparator enable and reset release, with the clock level at each
   meas tran clk_at_comp_en find v(clk) when v(xdut.comp_en)=$&half rise=1 td=$from
   meas tran clk_at_release find v(clk) when v(xdut.rst)=$&half fall=1 td=$from

@@ -55,3 +55,38 @@ def model_controls(path, periods):
     if not np.all(np.isin(controls, (-1.0, 1.0))):
         raise ValueError(f"{path}: a decision is not +1 or -1")
     return controls
+
+
+def rising(time, signal, level, first):
+    """The time at which signal first rises through level at or after index first, by interpolation."""
+    above = np.nonzero(signal[first:] > level)[0]
+    if above.size == 0:
+        return None
+    index = first + above[0]
+    if index == 0 or signal[index - 1] > level:
+        return None
+    return float(np.interp(level, signal[index - 1:index + 1], time[index - 1:index + 1]))
+
+
+def wakeup_burst(path):
+    """Time from en, the differential x1 and x2, and the time from en to ready, over the first burst of a wake-up run.
+
+    The run holds time, en, ready, x1 and x2. The burst lasts from the first rising en to its next fall.
+    """
+    data = table(path, 5)
+    time, enable, ready, states = data[:, 0], data[:, 1], data[:, 2], data[:, 3:5]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    half = enable.max() / 2
+    start = rising(time, enable, half, 0)
+    if start is None:
+        raise ValueError(f"{path}: en never rises from low")
+    rise = int(np.searchsorted(time, start))
+    fall = np.nonzero(enable[rise:] < half)[0]
+    end = rise + fall[0] if fall.size else time.size
+    if ready[rise - 1] > half:
+        raise ValueError(f"{path}: ready is high before en")
+    ready_at = rising(time[:end], ready[:end], half, rise - 1)
+    if ready_at is None:
+        raise ValueError(f"{path}: ready never rose while en was high")
+    return time[rise:end] - start, states[rise:end], ready_at - start

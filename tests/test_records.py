@@ -127,3 +127,41 @@ def test_garbled_drive_fails():
         records.ac_drive(CASES / "ac_garbled.txt")
     with pytest.raises(ValueError):
         records.ac_drive(CASES / "missing.txt")
+
+
+def write_wakeup(path, en_at=0.6e-6, ready_at=4.6e-6, sleep_at=5.1e-6):
+    """A wakeup-style run: en high from en_at to sleep_at, ready from ready_at, x1 a ramp and x2 its negative."""
+    time = np.linspace(0, 11.5e-6, 23001)
+    enable = np.clip((time - en_at) / 1e-9, 0, 1) * VDD * (time < sleep_at)
+    ready = np.where((time >= ready_at) & (time < sleep_at), VDD, 0.0)
+    x1 = 0.1 * (time - en_at) / 1e-6
+    np.savetxt(path, np.column_stack([time, enable, ready, x1, -x1]))
+
+
+def test_wakeup_burst_from_en_to_sleep(tmp_path):
+    write_wakeup(tmp_path / "run.txt")
+    after, states, ready = records.wakeup_burst(tmp_path / "run.txt")
+    assert ready == pytest.approx(4.0e-6, abs=1e-9)
+    assert after[0] == pytest.approx(0, abs=1e-9)
+    assert after[-1] == pytest.approx(4.5e-6, abs=1e-9)
+    assert np.allclose(states[:, 0], 0.1 * after / 1e-6, atol=1e-3)
+    assert np.allclose(states[:, 1], -states[:, 0])
+
+
+def test_wakeup_without_ready_fails(tmp_path):
+    write_wakeup(tmp_path / "run.txt", ready_at=6e-6)
+    with pytest.raises(ValueError, match="ready"):
+        records.wakeup_burst(tmp_path / "run.txt")
+
+
+def test_wakeup_without_en_fails(tmp_path):
+    write_wakeup(tmp_path / "run.txt", en_at=20e-6)
+    with pytest.raises(ValueError, match="en"):
+        records.wakeup_burst(tmp_path / "run.txt")
+
+
+def test_garbled_wakeup_fails():
+    with pytest.raises(ValueError):
+        records.wakeup_burst(CASES / "ac_garbled.txt")
+    with pytest.raises(ValueError):
+        records.wakeup_burst(CASES / "missing.txt")

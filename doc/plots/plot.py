@@ -1,4 +1,4 @@
-"""Datasheet plots from one sndr run of the sign-off: spectrum, states and wake-up of the model."""
+"""Datasheet plots from one sndr run and one wakeup run: spectrum, states and wake-up of the model and the schematic."""
 
 import argparse
 import json
@@ -54,13 +54,27 @@ def model_trace(run, parameters, corner, out):
     return np.loadtxt(trace, ndmin=2)
 
 
+def netlists(run):
+    """"schematic", or the blocks that a signoff run took from their layout."""
+    folder = run.parents[2] / "netlists"
+    names = [path.name for path in folder.glob("*.spice")]
+    if not names:
+        raise SystemExit(f"{folder} holds no netlists")
+    drawn = sorted(name.split(".")[0] for name in names if not name.endswith(".schematic.spice"))
+    return "extracted " + ", ".join(drawn) if drawn else "schematic"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="folder of one sndr run (spec/sndr/CORNER)")
+    parser.add_argument("wakeup", help="folder of one wakeup run at the same corner (spec/wakeup/CORNER)")
     parser.add_argument("out", help="folder for the PNG files")
     args = parser.parse_args()
-    run, out = Path(args.run), Path(args.out)
+    run, wakeup, out = Path(args.run), Path(args.wakeup), Path(args.out)
     corner = run.name
+    if wakeup.name != corner:
+        parser.error(f"the wakeup run is at {wakeup.name}, the sndr run at {corner}")
+    after_en, states, ready_at = records.wakeup_burst(wakeup / "wakeup_states.txt")
     found = figures(run / "command.log")
     system = json.loads((run / "system.json").read_text())
     A, B, Gamma = (np.array(system[key], dtype=float) for key in ("A", "B", "Gamma"))
@@ -103,18 +117,30 @@ def main():
     save(figure, out / "states.png", f"a model run with the parameters of the sndr run at {corner}")
 
     early = time_us < 8
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 4.8), sharex=True,
+                                                  gridspec_kw={"height_ratios": [1.2, 1, 1]})
     for offset, (column, name) in enumerate(((2, "rst"), (3, "comp_en"), (4, "park"), (5, "ready"))):
         upper.step(time_us[early], trace[early, column] * 0.8 + 1.2 * offset, where="post")
         upper.text(8.1, 1.2 * offset + 0.3, name, fontsize=7)
     upper.set_yticks([])
     upper.set_title(f"Wake-up of the model at {corner}, 0.9 full scale DC", fontsize=8)
-    lower.plot(time_us[early], trace[early, 6], ".-", markersize=3, linewidth=0.5, label="x1")
-    lower.plot(time_us[early], trace[early, 7], ".-", markersize=3, linewidth=0.5, label="x2")
+    middle.plot(time_us[early], trace[early, 6], ".-", markersize=3, linewidth=0.5, label="x1, model")
+    middle.plot(time_us[early], trace[early, 7], ".-", markersize=3, linewidth=0.5, label="x2, model")
+    middle.set_ylabel("state (V)")
+    middle.legend(fontsize=7, loc="lower left")
+
+    source = netlists(wakeup)
+    lower.plot(after_en * 1e6, states[:, 0], linewidth=0.6, label=f"x1, {source}")
+    lower.plot(after_en * 1e6, states[:, 1], linewidth=0.6, label=f"x2, {source}")
+    lower.axvline(ready_at * 1e6, color="gray", linestyle="--", linewidth=0.8)
+    lower.text(ready_at * 1e6 + 0.05, 0.85, "ready", fontsize=7, transform=lower.get_xaxis_transform())
+    lower.set_title(f"Transistors ({source}) at {corner}, +0.93 full scale DC, en 1 ns after a rising clock edge",
+                    fontsize=8)
     lower.set_xlabel("time after en (us)")
     lower.set_ylabel("state (V)")
-    lower.legend(fontsize=7, loc="lower left")
-    save(figure, out / "wakeup.png", f"a model run with the parameters of the sndr run at {corner}")
+    lower.legend(fontsize=7, loc="upper left")
+    save(figure, out / "wakeup.png", f"a model run with the parameters of the sndr run at {corner}, and the wakeup run at {corner}")
+
 
 if __name__ == "__main__":
     main()

@@ -133,8 +133,9 @@ minutes on 8 cores (`doc/cpu-time.md`).
 
 `make sequencer-tb` runs the sequencer's self-checking Icarus bench around the model, and
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its violations and
-slacks (`build/flow`). `make plots` runs the sndr bench at `PLOT_CORNER` (fast, the worst corner, by default)
-and redraws the datasheet's plots in `doc/plots/`.
+slacks (`build/flow`). `make plots` runs the sndr and wakeup benches at `PLOT_CORNER` (fast, the worst corner, by
+default) and redraws the datasheet's plots in `doc/plots/`. The wake-up plot shows the states of
+the model above those of the transistors in the first case of the wakeup bench.
 
 `make crossed` runs every block bench at the crossed corners of `benches/crossed.toml`
 (process, supply, temperature and passives varied apart from each other), two simulations at a
