@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sequencer sequencer-tb clock flow layout plots plots-layout test signoff check dc crossed crossed-runs tolerance trtol clean
+.PHONY: all sequencer sequencer-tb clock flow layout layout-draw plots plots-layout test signoff check dc crossed crossed-runs tolerance trtol clean
 
 all: sequencer clock
 
@@ -28,15 +28,18 @@ flow:
 # copy, and netgen's LVS of the assembly, which the sign-off does not see.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
+layout-draw:
 	rm -rf build/layout
+	mkdir -p build
 	$(MAGIC) flow/layout.tcl > build/layout.log 2>&1 || { tail -n 20 build/layout.log; cat build/layout/*.drc; exit 1; }
 	grep -h "Magic DRC" build/layout.log
+
+layout: layout-draw
 	$(MAGIC) flow/extract.tcl > build/layout/extract.log 2>&1 || { tail -n 20 build/layout/extract.log; exit 1; }
 	mkdir -p build/layout/lvs
 	netgen -batch source flow/lvs.tcl > build/layout/lvs/netgen.log 2>&1
-	grep -q "Circuits match uniquely" build/layout/lvs/int1.lvs || { tail -n 40 build/layout/lvs/int1.lvs; exit 1; }
-	! grep -q "Property errors were found" build/layout/lvs/int1.lvs || { grep -B2 -A10 "Property errors" build/layout/lvs/int1.lvs; exit 1; }
+	grep -q "Circuits match uniquely" build/layout/lvs/int1.lvs || { tail -n 40 build/layout/lvs/int1.lvs; echo "int1 assembly: netgen LVS mismatch"; exit 1; }
+	! grep -q "Property errors were found" build/layout/lvs/int1.lvs || { grep -B2 -A10 "Property errors" build/layout/lvs/int1.lvs; echo "int1 assembly: netgen LVS mismatch"; exit 1; }
 	echo "int1 assembly: netgen LVS match"
 
 test:
