@@ -161,8 +161,9 @@ comparators decide, and the sign-off integrates with the trapezoidal method at a
   items in `signoff/pending`.
 - ngspice 45 with OSDI and d_cosim (Icarus Verilog's `ivlng`), Icarus Verilog, Verilator (the
   model's long runs), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and
-  KLayout (the sequencer's flow), Tcl 8.6, and Python 3 with numpy, scipy and pytest.
-  `make plots` also needs matplotlib.
+  KLayout (the sequencer's flow), Magic 8.3 and netgen 1.5 (the first integrator's layout),
+  Tcl 8.6, and Python 3 with numpy, scipy and pytest. `make plots` also needs matplotlib, and
+  `make plots-layout` KLayout's Python module (`$PYTHON_EXE`).
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 
 `.ci/run` installs the Debian and Python packages and checks that the rest is present.
