@@ -23,37 +23,45 @@ XMpb pb pb sdb vdd sg13_lv_pmos w=12u l=8u ng=1 ad=4.08p as=4.08p pd=24.68u ps=2
 * Flicker noise sets the areas here: the pair is large, and the loads are long,
 * large and degenerated so that their gm stays low. The CMFB steers only a fifth
 * of the load current, which keeps its gate capacitance and pole small.
-XMt tail ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u  $ 16 uA tail, 8 fingers
-XM1p s1p inp tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u  $ 384 um2 for flicker noise, long for a low threshold at -40 C
-XM1n s1n inn tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u  $ matches XM1p
-XMlp s1p pb slp vdd sg13_lv_pmos w=36u l=8u ng=3 ad=8.64p as=8.64p pd=49.44u ps=49.44u  $ 6 uA fixed load, three diode fingers
-XMln s1n pb sln vdd sg13_lv_pmos w=36u l=8u ng=3 ad=8.64p as=8.64p pd=49.44u ps=49.44u  $ matches XMlp
-XMfp s1p cmx sfp vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ 1.7 uA CMFB share of the load, two 10 um fingers, wide and short so cmx sits high above the sense-pair floor
-XMfn s1n cmx sfn vdd sg13_lv_pmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ matches XMfp
+XMt tail ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u  $ 16 uA tail, 8 fingers, drawn as single-finger cells of the bias row
+XM1p s1p inp tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=18.24p as=32.64p pd=100.56u ps=200.16u  $ 384 um2 for flicker noise, long for a low threshold at -40 C, six two-finger cells in ABBA order
+XM1n s1n inn tail vss sg13_lv_nmos w=96u l=4u ng=12 ad=18.24p as=32.64p pd=100.56u ps=200.16u  $ matches XM1p
+XMlp s1p pb slp vdd sg13_lv_pmos w=36u l=8u ng=3 ad=12.24p as=12.24p pd=74.04u ps=74.04u  $ 6 uA fixed load, three diode fingers, drawn as single-finger cells about XMpb
+XMln s1n pb sln vdd sg13_lv_pmos w=36u l=8u ng=3 ad=12.24p as=12.24p pd=74.04u ps=74.04u  $ matches XMlp
+XMfp s1p cmx sfp vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u  $ 1.7 uA CMFB share of the load, two 10 um fingers drawn as single-finger cells, wide and short so cmx sits high above the sense-pair floor
+XMfn s1n cmx sfn vdd sg13_lv_pmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=41.36u ps=41.36u  $ matches XMfp
 
 * OUTPUT STAGE
 XM2p outp s1p vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u  $ 18 uA, wide for gm against the feedback load, 1 um for gain
 XM2n outn s1n vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u  $ matches XM2p
-XMsp outp ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u  $ 18 uA sink, 9 fingers
-XMsn outn ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u  $ matches XMsp
+XMsp outp ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=6.12p as=6.12p pd=42.12u ps=42.12u  $ 18 uA sink, 9 single-finger cells of the bias row
+XMsn outn ib vss vss sg13_lv_nmos w=18u l=4u ng=9 ad=6.12p as=6.12p pd=42.12u ps=42.12u  $ matches XMsp
 
 * COMPENSATION
 XRzp s1p zp vss rppd w=1u l=24u b=0  $ 6 kOhm puts the zero in the left half-plane near the output pole
 XRzn s1n zn vss rppd w=1u l=24u b=0  $ matches XRzp
-XCcp zp outp cap_cmim w=34u l=34u  $ 1.75 pF Miller cap sets the loop bandwidth
-XCcn zn outn cap_cmim w=34u l=34u  $ matches XCcp
+* The kit's generator stops at 30 um a side, so each Miller cap is two parallel units
+* of 880 fF; the pair is within 0.02 % of one 34 um square.
+XCcp1 zp outp cap_cmim w=23.97u l=23.97u  $ 1.76 pF Miller cap sets the loop bandwidth, first unit
+XCcp2 zp outp cap_cmim w=23.97u l=23.97u  $ second unit of XCcp
+XCcn1 zn outn cap_cmim w=23.97u l=23.97u  $ matches XCcp1
+XCcn2 zn outn cap_cmim w=23.97u l=23.97u  $ matches XCcp2
 
 * COMMON-MODE FEEDBACK
 * x1 is averaged onto cma and sensed by one pair, so the sense stays linear over
 * the whole swing. The bypass caps hold the averaging pole off the CM crossing.
-XRap cmsp cma vss rppd w=0.5u l=206.09u b=9  $ 1.05 MOhm, costs the OTA about 1 dB of DC gain
-XRan cmsn cma vss rppd w=0.5u l=206.09u b=9  $ matches XRap
+* The snake generator draws at most four bends, so each 1.05 MOhm arm is two straight
+* units of the T-network's size.
+XRap1 cmsp rap vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit, two make 1.05 MOhm, costs the OTA about 1 dB of DC gain
+XRap2 rap cma vss rppd w=0.5u l=1033.6u b=0  $ 525 kOhm unit
+XRan1 cmsn ran vss rppd w=0.5u l=1033.6u b=0  $ matches XRap1
+XRan2 ran cma vss rppd w=0.5u l=1033.6u b=0  $ matches XRap2
 XCap cma cmsp cap_cmim w=14u l=14u  $ 0.3 pF, 8 to 9 deg more CM phase margin than 0.15 pF
 XCan cma cmsn cap_cmim w=14u l=14u  $ matches XCap
-XMct ct ib vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ 4 uA tail, two diode fingers
+XMct ct ib vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ 4 uA tail, two single-finger cells of the bias row
 XMc1 cmx cma ct vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ sense device, 4 um fingers at 1 uA each, short for gm, CM loop near 1 MHz
 XMc2 cmy vcm1 ct vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  $ reference device, matches XMc1
-XMcx cmx cmx scx vdd sg13_lv_pmos w=30u l=1u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u  $ 2 uA diode, three fingers of XMfp's, so the loads take 1.7 uA and the pair balances with the fixed loads
+XMcx cmx cmx scx vdd sg13_lv_pmos w=30u l=1u ng=3 ad=10.2p as=10.2p pd=62.04u ps=62.04u  $ 2 uA diode, three single-finger cells of XMfp's size, so the loads take 1.7 uA and the pair balances with the fixed loads
 XMcy cmy cmy vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ narrow, so the reference drain sits near cmx without degeneration
 
 * LOAD DEGENERATION
@@ -79,6 +87,6 @@ XMq q pb vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMqs q ib vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1 uA threshold for the replica
 XMqd q en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the boost off in power-down, logic size
 XMw pb q w vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ boost switch, short for a clean turn-off
-XMws w ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u  $ 16 uA boost sink, 8 fingers
+XMws w ib vss vss sg13_lv_nmos w=16u l=4u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u  $ 16 uA boost sink, 8 single-finger cells of the bias row
 
 .ends ota

@@ -316,6 +316,398 @@ proc draw_spans {channel tracks spansName} {
     }
 }
 
+
+# SCALED DEVICE CELLS
+# Magic leaves out "magscale 1 2" when every coordinate of a cell is even (cap_cmim at 14 um is
+# one), so its .mag is in 0.01 um units; read_geometry assumes 0.005 um and halves such a cell.
+proc read_scaled_geometry {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    if {[regexp {magscale 1 2} $text]} {set scale 0.005}
+    set geo [dict create]
+    set layer ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend geo $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        } elseif {[regexp {^rlabel (\S+) (\S+) (\S+) \S+ \S+ \S+ (\S+)} $line -> l x y name]} {
+            dict lappend geo label:$name [list [expr {$x * $scale}] [expr {$y * $scale}]]
+        } elseif {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict set geo bbox [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $geo
+}
+
+proc make_cell {type args} {
+    set cell [make_device $type {*}$args]
+    set ::cellgeo($cell) [read_scaled_geometry $cell.mag]
+    return $cell
+}
+
+# CHANNEL ROUTER
+# Every terminal is a metal2 stub into a channel between two rows: sources, drains and the
+# lower edge of a row go down into the upper half, gates and the upper edge of the next row go
+# up into the lower half. Each net gets one metal3 track per channel half, and one metal4 riser
+# joins its tracks, pins and capacitor taps.
+proc ongrid {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc router_reset {} {
+    array unset ::channel
+    array unset ::anchor
+    array unset ::track_order
+    set ::links {}
+    set ::edge_pins {}
+    set ::gap_pins {}
+    set ::reach {}
+    set ::stretches {}
+    set ::reserved {}
+}
+
+proc channel {name top bottom} {
+    set ::channel($name) [list [ongrid $top] [ongrid $bottom]]
+}
+
+proc link {chan half net x y0 via} {
+    lappend ::links [list $chan $half $net [ongrid $x] [ongrid $y0] $via]
+}
+
+# MOS terminals: one net per contact column, left to right, and the gate net
+proc hook {name nets gate down up} {
+    set cols [columns $name]
+    foreach col $cols net $nets {
+        if {$net eq ""} continue
+        lassign $col x bottom
+        set y0 [expr {$bottom + 0.1}]
+        link $down upper $net $x $y0 [expr {![has_via1 $name $x $y0]}]
+    }
+    if {$gate ne ""} {
+        set x [expr {([lindex $cols 0 0] + [lindex $cols 1 0]) / 2.0}]
+        set y [lindex [lsort -real -decreasing -index 1 [port_at $name G]] 0 1]
+        link $up lower $gate $x $y 1
+    }
+}
+
+# A dummy: every column and the lower gate contact go down to one net
+proc hook_down {name net chan} {
+    set cols [columns $name]
+    hook $name [lrepeat [llength $cols] $net] "" $chan ""
+    lassign [origin $name] x0 y0
+    set low [lindex [lsort -real -index 1 [geo $name polycont]] 0]
+    set x [expr {([lindex $cols 0 0] + [lindex $cols 1 0]) / 2.0}]
+    link $chan upper $net $x [expr {$y0 + ([lindex $low 1] + [lindex $low 3]) / 2.0}] 1
+}
+
+# Resistor head: R1 (top) goes up, R2 (bottom) goes down
+proc head {name port net chan} {
+    lassign [lindex [port_at $name $port] 0] x y
+    link $chan [expr {$port eq "R1" ? "lower" : "upper"}] $net $x $y 0
+}
+
+# Tap ring tie on the left rail, which abutting cells share
+proc tie {name dir net chan} {
+    lassign [bbox $name] x1 y1 x2 y2
+    if {$dir eq "down"} {
+        link $chan upper $net $x1 [expr {$y1 + 0.45}] 1
+    } else {
+        link $chan lower $net $x1 [expr {$y2 - 0.45}] 1
+    }
+}
+
+proc gap_pin {net y height} {
+    lappend ::gap_pins [list $net $y $height]
+}
+
+proc edge_pin {net chan half} {
+    lappend ::edge_pins [list $net $chan $half]
+}
+
+# Nets listed here take the first tracks of a channel half, nearest its row, in this order;
+# a "-" leaves a track free
+proc track_order {chan half nets} {
+    set ::track_order($chan,$half) $nets
+}
+
+# Track of a net drawn on to x, for example to match its partner's length
+proc extend_track {net chan half x} {
+    lappend ::stretches [list $net $chan $half [ongrid $x]]
+}
+
+# No riser of another net within 0.6 um of x
+proc reserve {x} {
+    lappend ::reserved [ongrid $x]
+}
+
+# Riser of a net held at x, reaching y (capacitor taps)
+proc anchor {net x {y ""}} {
+    set ::anchor($net) [ongrid $x]
+    if {$y ne ""} {lappend ::reach [list $net [ongrid $y]]}
+}
+
+# Abut cells left to right from x on a row centred at y; each item is {name cell}. Cells of
+# another height start a new group 1 um away, because their tap contacts would not line up.
+# The first cell of every group is kept in ::heads for its ring tie.
+proc abut {x y items} {
+    set ::heads {}
+    set last ""
+    foreach {name cell} $items {
+        lassign [dict get $::cellgeo($cell) bbox] x1 y1 x2 y2
+        set height [expr {$y2 - $y1}]
+        if {$last ne "" && abs($height - $last) > 0.001} {set x [expr {$x + 1.0}]}
+        if {$last eq "" || abs($height - $last) > 0.001} {lappend ::heads $name}
+        set last $height
+        place $name $cell [ongrid [expr {$x - $x1}]] $y
+        set x [expr {$x - $x1 + $x2}]
+    }
+    return [ongrid $x]
+}
+
+proc route_channels {} {
+    set left 1e9
+    foreach name [array names ::placed] {
+        set left [expr {min($left, [lindex [bbox $name] 0])}]
+    }
+    set left [ongrid $left]
+
+    # Tracks
+    array set track {}
+    array set span {}
+    foreach l $::links {
+        lassign $l chan half net x
+        lappend span($chan,$half,$net) $x
+    }
+    foreach p $::edge_pins {
+        lassign $p net chan half
+        lappend span($chan,$half,$net) [expr {$left + 0.3}]
+    }
+    foreach p $::stretches {
+        lassign $p net chan half x
+        lappend span($chan,$half,$net) $x
+    }
+    foreach chan [array names ::channel] {
+        lassign $::channel($chan) top bottom
+        set lowest $top
+        set highest $bottom
+        foreach half {upper lower} {
+            set nets {}
+            foreach key [lsort [array names span $chan,$half,*]] {
+                lappend nets [lindex [split $key ,] 2]
+            }
+            if {[info exists ::track_order($chan,$half)]} {
+                set first [lmap net $::track_order($chan,$half) {
+                    expr {$net in $nets || $net eq "-" ? $net : [continue]}
+                }]
+                set nets [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+            }
+            set k 1
+            foreach net $nets {
+                if {$net eq "-"} {
+                    incr k
+                    continue
+                }
+                if {$half eq "upper"} {
+                    set y [ongrid [expr {$top - 0.6 * $k}]]
+                    set lowest $y
+                } else {
+                    set y [ongrid [expr {$bottom + 0.6 * $k}]]
+                    set highest $y
+                }
+                set track($chan,$half,$net) $y
+                incr k
+            }
+        }
+        if {$lowest - $highest < 0.599} {
+            error "channel $chan is too narrow: upper half reaches $lowest, lower half $highest"
+        }
+    }
+
+    # Stubs of one half must not touch another net's stub
+    foreach key [array names ::channel] {
+        foreach half {upper lower} {
+            set here {}
+            foreach l $::links {
+                lassign $l chan h net x
+                if {$chan eq $key && $h eq $half} {lappend here [list $x $net]}
+            }
+            set here [lsort -real -index 0 $here]
+            foreach a [lrange $here 0 end-1] b [lrange $here 1 end] {
+                if {[lindex $a 1] ne [lindex $b 1] && [lindex $b 0] - [lindex $a 0] < 0.45} {
+                    error "stubs of [lindex $a 1] and [lindex $b 1] meet at x [lindex $a 0] in $key $half"
+                }
+            }
+        }
+    }
+
+    # Risers
+    array set points {}
+    foreach key [array names track] {
+        lassign [split $key ,] chan half net
+        lappend points($net) $track($key)
+    }
+    foreach r $::reach {
+        lassign $r net y
+        lappend points($net) $y
+    }
+    foreach p $::gap_pins {
+        lassign $p net y
+        lappend points($net) $y
+    }
+    array set riser [array get ::anchor]
+    set taken {}
+    foreach net [array names riser] {
+        foreach other $taken {
+            if {abs($other - $riser($net)) < 0.59} {error "riser of $net at $riser($net) meets another"}
+        }
+        lappend taken $riser($net)
+    }
+    lappend taken {*}$::reserved
+    foreach net [lsort [array names points]] {
+        if {[info exists riser($net)] || [llength $points($net)] < 2} continue
+        set xs {}
+        foreach key [array names span *,$net] {
+            if {[lindex [split $key ,] 2] eq $net} {lappend xs {*}$span($key)}
+        }
+        set xs [lsort -real $xs]
+        set target [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / 0.6)}]
+        for {set step 0} {1} {incr step} {
+            foreach k [list [expr {$target + $step}] [expr {$target - $step}]] {
+                set x [ongrid [expr {$k * 0.6}]]
+                set free [expr {$x < -0.3}]
+                foreach other $taken {
+                    if {abs($other - $x) < 0.59} {set free 0; break}
+                }
+                if {$free} break
+            }
+            if {$free} break
+        }
+        set riser($net) $x
+        lappend taken $x
+    }
+
+    # Paint
+    foreach key [array names track] {
+        lassign [split $key ,] chan half net
+        set xs $span($key)
+        if {[info exists riser($net)]} {lappend xs $riser($net)}
+        set xs [lsort -real $xs]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        if {$x2 - $x1 < 0.3} {
+            set x1 [ongrid [expr {($x1 + $x2) / 2.0 - 0.15}]]
+            set x2 [ongrid [expr {$x1 + 0.3}]]
+        }
+        hwire metal3 $track($key) $x1 $x2
+    }
+    foreach l $::links {
+        lassign $l chan half net x y0 via
+        set y $track($chan,$half,$net)
+        if {$via} {via 1 $x $y0}
+        vwire metal2 $x $y0 $y
+        via 2 $x $y
+    }
+    foreach net [array names riser] {
+        if {![info exists points($net)]} continue
+        set ys [lsort -real $points($net)]
+        vwire metal4 $riser($net) [lindex $ys 0] [lindex $ys end]
+        foreach key [array names track *,$net] {
+            if {[lindex [split $key ,] 2] eq $net} {via 3 $riser($net) $track($key)}
+        }
+    }
+    foreach p $::gap_pins {
+        lassign $p net y height
+        set half [expr {$height / 2.0}]
+        via 3 $riser($net) $y
+        hwire metal3 $y $riser($net) -2 $height
+        pin $net metal3 -2 [ongrid [expr {$y - $half}]] 0 [ongrid [expr {$y + $half}]]
+    }
+    foreach p $::edge_pins {
+        lassign $p net chan half
+        set y $track($chan,$half,$net)
+        pin $net metal3 $left [ongrid [expr {$y - 0.3}]] [ongrid [expr {$left + 0.6}]] [ongrid [expr {$y + 0.3}]]
+    }
+}
+
+proc row_width {items} {
+    set width 0
+    set last ""
+    foreach {name cell} $items {
+        lassign [dict get $::cellgeo($cell) bbox] x1 y1 x2 y2
+        set height [expr {$y2 - $y1}]
+        if {$last ne "" && abs($height - $last) > 0.001} {set width [expr {$width + 1.0}]}
+        set last $height
+        set width [expr {$width + $x2 - $x1}]
+    }
+    return $width
+}
+
+# WELL AND PAD FILLS
+# Neighbours of different heights leave notches in the n-well; one well over the row fills them.
+proc well_over {names} {
+    set boxes {}
+    foreach name $names {
+        lassign [lindex $::placed($name) 0] cell
+        if {![dict exists $::cellgeo($cell) nwell]} continue
+        lassign [origin $name] x y
+        foreach r [dict get $::cellgeo($cell) nwell] {
+            lassign $r x1 y1 x2 y2
+            lappend boxes [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+        }
+    }
+    rect nwell [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] \
+        [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+}
+
+# The unused lower gate contact of a logic-size device is too small for the metal1 area rule
+proc bottom_gate_pad {name} {
+    lassign [origin $name] x0 y0
+    set low [lindex [lsort -real -index 1 [geo $name polycont]] 0]
+    lassign $low x1 y1 x2 y2
+    set cx [expr {$x0 + ($x1 + $x2) / 2.0}]
+    set cy [expr {$y0 + ($y1 + $y2) / 2.0}]
+    rect metal1 [ongrid [expr {$cx - 0.21}]] [ongrid [expr {$cy - 0.11}]] [ongrid [expr {$cx + 0.21}]] [ongrid [expr {$cy + 0.105}]]
+}
+
+# CAPACITOR TAPS
+# Magic's MIM.e check takes any TopMetal1 leaving a top plate for unrelated metal, so the
+# plates of a group are joined on TopMetal2 and come down through TopVia2 beyond the
+# upper edge of the first plate, then through TopVia1 and Via4 to the riser of their net.
+proc top_plates {net args} {
+    foreach name $args {
+        lassign [origin $name] x y
+        big_via 6 $x $y 0.95
+    }
+    lassign [origin [lindex $args 0]] x0 y0
+    lassign [origin [lindex $args end]] x1
+    lassign [bbox [lindex $args 0]] bx1 by1 bx2 by2
+    set yv [ongrid [expr {$by2 + 3.5}]]
+    rect metal7 [expr {$x0 - 1.5}] [expr {$y0 - 1.5}] [expr {$x1 + 1.5}] [expr {$y0 + 1.5}]
+    rect metal7 [expr {$x0 - 1.5}] $y0 [expr {$x0 + 1.5}] [expr {$yv + 1.5}]
+    big_via 6 $x0 $yv 0.95
+    rect metal6 [expr {$x0 - 1.5}] [expr {$yv - 1.5}] [expr {$x0 + 1.5}] [expr {$yv + 1.5}]
+    big_via 5 $x0 $yv 0.31
+    rect metal5 [expr {$x0 - 0.7}] [expr {$yv - 0.7}] [expr {$x0 + 0.7}] [expr {$yv + 0.7}]
+    via 4 $x0 $yv
+    anchor $net $x0 $yv
+}
+
+# A bottom plate tab on Metal5 below the plate, dx from its centre, with Via4 to the riser
+proc bottom_plate {net name dx} {
+    lassign [origin $name] x0
+    lassign [bbox $name] bx1 by1
+    set x [ongrid [expr {$x0 + $dx}]]
+    rect metal5 [expr {$x - 0.5}] [expr {$by1 - 1.6}] [expr {$x + 0.5}] $by1
+    via 4 $x [ongrid [expr {$by1 - 1.0}]]
+    anchor $net $x [expr {$by1 - 1.0}]
+}
+
 # CELL FRAME
 # Both leaves are drawn in one frame. The ota lies at x <= 0 and int1_rc at x >= 4, and their
 # joining pins meet at the gap on metal3, 0.6 um tall (1 um for the supplies), centred at these y.
@@ -335,6 +727,241 @@ proc end_cell {} {
 
 # OTA
 proc draw_ota {} {
+    router_reset
+
+    # DEVICE CELLS
+    set mos {guard 1 conn_gates 1 viagate 0}
+    # Logic-size devices get their drain and source via1 from the router: the generator's
+    # column vias come too close to the gate via.
+    set logic {guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0}
+    set nlogic [make_cell sg13_lv_nmos w 0.5 l 0.13 nf 1 {*}$logic]
+    set nclamp [make_cell sg13_lv_nmos w 1 l 0.13 nf 1 {*}$logic]
+    set plogic [make_cell sg13_lv_pmos w 0.5 l 0.13 nf 1 {*}$logic]
+    set pclamp [make_cell sg13_lv_pmos w 1 l 0.13 nf 1 {*}$logic]
+    set nbias [make_cell sg13_lv_nmos w 2 l 4 nf 1 {*}$mos]
+    set npair [make_cell sg13_lv_nmos w 8 l 4 nf 2 {*}$mos]
+    set npairend [make_cell sg13_lv_nmos w 8 l 4 nf 1 {*}$mos]
+    set nsense [make_cell sg13_lv_nmos w 4 l 1 nf 2 {*}$mos]
+    set nreplica [make_cell sg13_lv_nmos w 2 l 8 nf 1 {*}$mos]
+    set pload [make_cell sg13_lv_pmos w 12 l 8 nf 1 {*}$mos]
+    set pfold [make_cell sg13_lv_pmos w 10 l 1 nf 1 {*}$mos]
+    set pout [make_cell sg13_lv_pmos w 5 l 1 nf 8 {*}$mos]
+    set pboost [make_cell sg13_lv_pmos w 4 l 0.5 nf 1 {*}$mos]
+    set preplica [make_cell sg13_lv_pmos w 4 l 8 nf 1 {*}$mos]
+    set runit [make_cell rppd w 1 l 77 bar 0]
+    set rzero [make_cell rppd w 1 l 24 bar 0]
+    set raverage [make_cell rppd w 0.5 l 1033.6 bar 0]
+    set cmiller [make_cell cap_cmim w 23.97 l 23.97]
+    set cbypass [make_cell cap_cmim w 14 l 14]
+    load ota
+    units microns
+
+    # ROWS AND CHANNELS
+    # The resistor row stands on y = -2, so the gap pins (y 2 to 18) cross it and no channel.
+    set right -3
+    set height {C0 6.6 C1 19.8 C2 9.6 C3 10.2 C4 8.4}
+    set zone -2
+    set yr [ongrid [expr {$zone + 39.49}]]
+    channel C1 [expr {$zone + 78.98 + [dict get $height C1]}] [expr {$zone + 78.98}]
+    set yp [ongrid [expr {[lindex $::channel(C1) 0] + 6.59}]]
+    channel C0 [expr {$yp + 6.59 + [dict get $height C0]}] [expr {$yp + 6.59}]
+    channel C2 $zone [expr {$zone - [dict get $height C2]}]
+    set ypair [ongrid [expr {[lindex $::channel(C2) 1] - 4.59}]]
+    channel C3 [expr {$ypair - 4.59}] [expr {$ypair - 4.59 - [dict get $height C3]}]
+    set ybias [ongrid [expr {[lindex $::channel(C3) 1] - 1.59}]]
+    channel C4 [expr {$ybias - 1.59}] [expr {$ybias - 1.59 - [dict get $height C4]}]
+    set ya [ongrid [expr {[lindex $::channel(C4) 1] - 517.79}]]
+
+    # PMOS ROW
+    set items [list \
+        XMeip $pclamp XMpdx $pclamp XMpdp $pclamp XMpdn $pclamp XMqd $plogic XMw $pboost \
+        XMq $preplica \
+        DL1 $pload XMln1 $pload XMlp1 $pload XMlp2 $pload XMpb $pload \
+        XMln2 $pload XMln3 $pload XMlp3 $pload DL2 $pload \
+        DF1 $pfold XMfp1 $pfold XMfn1 $pfold XMcx1 $pfold XMcy $pfold \
+        XMcx2 $pfold XMcx3 $pfold XMfn2 $pfold XMfp2 $pfold DF2 $pfold \
+        XM2p $pout XM2n $pout]
+    abut [expr {$right - [row_width $items]}] $yp $items
+    well_over [dict keys $items]
+    foreach name {XMeip XMpdx XMpdp XMpdn XMqd} {bottom_gate_pad $name}
+    hook XMeip {enb vdd} en C1 C0
+    hook XMpdx {cmx vdd} en C1 C0
+    hook XMpdp {s1p vdd} en C1 C0
+    hook XMpdn {s1n vdd} en C1 C0
+    hook XMqd {q vdd} en C1 C0
+    hook XMw {pb w} q C1 C0
+    hook XMq {q vdd} pb C1 C0
+    foreach name {DL1 DL2 DF1 DF2} {hook_down $name vdd C1}
+    # Single-finger cells right of a group's centre take their drain on the right, so the
+    # wiring of each group is a mirror image.
+    foreach name {XMlp1 XMlp2} {hook $name {s1p slp} pb C1 C0}
+    foreach name {XMln1} {hook $name {s1n sln} pb C1 C0}
+    hook XMpb {pb sdb} pb C1 C0
+    foreach name {XMln2 XMln3} {hook $name {sln s1n} pb C1 C0}
+    hook XMlp3 {slp s1p} pb C1 C0
+    hook XMfp1 {s1p sfp} cmx C1 C0
+    hook XMfn1 {s1n sfn} cmx C1 C0
+    hook XMcx1 {cmx scx} cmx C1 C0
+    foreach name {XMcx2 XMcx3} {hook $name {scx cmx} cmx C1 C0}
+    hook XMfn2 {sfn s1n} cmx C1 C0
+    hook XMfp2 {sfp s1p} cmx C1 C0
+    hook XMcy {cmy vdd} cmy C1 C0
+    hook XM2p {vdd outp vdd outp vdd outp vdd outp vdd} s1p C1 C0
+    hook XM2n {vdd outn vdd outn vdd outn vdd outn vdd} s1n C1 C0
+    foreach name $::heads {tie $name down vdd C1}
+
+    # RESISTORS AND CAPACITORS
+    # The capacitors stand right of the resistors, 3 um apart in groups, with 1 um between the
+    # two units of a Miller cap.
+    set bypass [lindex [dict get $::cellgeo($cbypass) bbox] 2]
+    set miller [lindex [dict get $::cellgeo($cmiller) bbox] 2]
+    set capwidth [expr {4 * 3 + 4 * $bypass + 2 * (4 * $miller + 1)}]
+    set items [list XRzp $rzero DR1 $runit XRcx1 $runit XRfp1 $runit XRfp2 $runit XRlp $runit \
+        XRdb1 $runit XRdb2 $runit XRdb3 $runit XRln $runit XRfn2 $runit XRfn1 $runit \
+        XRcx2 $runit DR2 $runit XRzn $rzero]
+    set x [abut [expr {$right - $capwidth - [row_width $items]}] $yr $items]
+    foreach name $::heads {tie $name up vss C1}
+    foreach {name cell} $items {resistor_hints $name}
+    foreach {name top bottom} {
+        XRzp s1p zp  DR1 vss vss  XRcx1 vdd cx1  XRfp1 vdd fp1  XRfp2 sfp fp1  XRlp slp vdd
+        XRdb1 db1 vdd  XRdb2 db1 db2  XRdb3 sdb db2  XRln sln vdd  XRfn2 sfn fn1  XRfn1 vdd fn1
+        XRcx2 scx cx1  DR2 vss vss  XRzn s1n zn
+    } {
+        head $name R1 $top C1
+        head $name R2 $bottom C2
+    }
+
+    set yc 40
+    set xcap [expr {$x + 3 + $bypass}]
+    set xcan [expr {$xcap + 2 * $bypass + 3}]
+    set xcp1 [expr {$xcan + $bypass + 3 + $miller}]
+    set xcp2 [expr {$xcp1 + 2 * $miller + 1}]
+    set xcn1 [expr {$xcp2 + 2 * $miller + 3}]
+    set xcn2 [expr {$xcn1 + 2 * $miller + 1}]
+    foreach {name cell cx} [list XCap $cbypass $xcap XCan $cbypass $xcan XCcp1 $cmiller $xcp1 \
+                               XCcp2 $cmiller $xcp2 XCcn1 $cmiller $xcn1 XCcn2 $cmiller $xcn2] {
+        place $name $cell [ongrid $cx] $yc
+    }
+    foreach {a b} {XCcp1 XCcp2 XCcn1 XCcn2} {
+        lassign [bbox $a] x1 y1 x2
+        lassign [bbox $b] x3
+        rect metal5 $x2 [expr {$yc - 1}] $x3 [expr {$yc + 1}]
+    }
+    top_plates cma XCap XCan
+    top_plates zp XCcp1 XCcp2
+    top_plates zn XCcn1 XCcn2
+    bottom_plate cmsp XCap 3
+    bottom_plate cmsn XCan 0
+    bottom_plate outp XCcp2 0
+    bottom_plate outn XCcn2 0
+
+    # NMOS PAIR ROW
+    set items [list XMei $nlogic XMpdb $nclamp XMzp $nlogic XMzn $nlogic XMqs $nreplica \
+        XMc1 $nsense XMc2 $nsense DP1 $npairend]
+    set pair {}
+    array set seen {p 0 n 0}
+    foreach side {p n n p  p n n p  p n n p} {
+        incr seen($side)
+        lappend pair XM1${side}_$seen($side) $npair
+    }
+    lappend items {*}$pair DP2 $npairend
+    abut [expr {$right - [row_width $items]}] $ypair $items
+    set pairheads $::heads
+    foreach name {XMei XMpdb XMzp XMzn} {bottom_gate_pad $name}
+    hook XMei {enb vss} en C3 C2
+    hook XMpdb {ib vss} enb C3 C2
+    hook XMzp {outp en} enb C3 C2
+    hook XMzn {outn en} enb C3 C2
+    hook XMqs {q vss} ib C3 C2
+    hook XMc1 {ct cmx ct} cma C3 C2
+    hook XMc2 {ct cmy ct} vcm1 C3 C2
+    foreach name {DP1 DP2} {hook_down $name vss C3}
+    foreach {name cell} $pair {
+        if {[string match XM1p* $name]} {
+            hook $name {tail s1p tail} inp C3 C2
+        } else {
+            hook $name {tail s1n tail} inn C3 C2
+        }
+    }
+    foreach name $pairheads {tie $name down vss C3}
+
+    # NMOS BIAS ROW
+    set order {sn sp ws t sn sp ws t sn sp ws t sp sn ws t sp ct b0
+               bp ct sn t ws sp sn t ws sn sp t ws sn sp t ws sn sp}
+    array set drain {b0 ib bp pb t tail sp outp sn outn ct ct ws w}
+    array set count {}
+    set items [list DB1 $nbias]
+    foreach unit $order {
+        incr count($unit)
+        lappend items XM${unit}_$count($unit) $nbias
+    }
+    lappend items DB2 $nbias
+    abut [expr {$right - [row_width $items]}] $ybias $items
+    set side left
+    foreach {name cell} $items {
+        if {$name eq "XMbp_1"} {set side right}
+        if {[string match D* $name]} {
+            hook_down $name vss C4
+            continue
+        }
+        regexp {XM(\w+)_} $name -> unit
+        set nets [list $drain($unit) vss]
+        if {$side eq "right"} {set nets [lreverse $nets]}
+        hook $name $nets ib C4 C3
+    }
+    tie DB1 down vss C4
+
+    # AVERAGING RESISTORS
+    set items [list XRap1 $raverage XRap2 $raverage XRan2 $raverage XRan1 $raverage]
+    abut -120 $ya $items
+    foreach {name cell} $items {resistor_hints $name}
+    head XRap1 R1 cmsp C4
+    head XRap2 R1 cma C4
+    head XRan2 R1 cma C4
+    head XRan1 R1 cmsn C4
+    tie XRap1 up vss C4
+    foreach {a b} {XRap1 XRap2 XRan2 XRan1} {
+        lassign [lindex [port_at $a R2] 0] xa ya2
+        lassign [lindex [port_at $b R2] 0] xb
+        hwire metal2 [ongrid $ya2] [ongrid $xa] [ongrid $xb] 0.28
+    }
+
+    # ROUTING CONSTRAINTS
+    # The virtual grounds rise at the gap, so their pin wires stay clear of the output pin
+    # wires, and s1p and s1n rise left of the pair, so they never cross the input tracks.
+    # Each side of a differential net keeps a free or quiet track next to it.
+    anchor inp -2.4
+    anchor inn -3.0
+    lassign [bbox DP1] x1 y1 x2
+    anchor s1p [expr {$x2 - 0.9}]
+    anchor s1n [expr {$x1 + 0.9}]
+    foreach x [list $x1 [expr {$x1 + 1.5}] [expr {$x2 - 1.5}] $x2] {reserve $x}
+    track_order C1 upper {- s1p vdd s1n - cmy}
+    track_order C1 lower {s1p - s1n -}
+    track_order C3 upper {s1p tail s1n - outp vss outn -}
+    track_order C4 upper {outp vss outn -}
+    track_order C0 lower {- s1p - s1n -}
+    set cols [columns XM1p_1]
+    extend_track inn C2 lower [expr {([lindex $cols 0 0] + [lindex $cols 1 0]) / 2.0}]
+
+    # vss rises at the centre of the bias row, so the drop along its source track is the same
+    # on both sides of the common centroid.
+    anchor vss [lindex [bbox XMbp_1] 0]
+
+    # PINS
+    gap_pin vss $::strap(vss) 1.0
+    gap_pin vdd $::strap(vdd) 1.0
+    gap_pin inp $::strap(vgp) 0.6
+    gap_pin inn $::strap(vgn) 0.6
+    gap_pin outp $::strap(x1p) 0.6
+    gap_pin cmsp $::strap(cmsp) 0.6
+    gap_pin outn $::strap(x1n) 0.6
+    gap_pin cmsn $::strap(cmsn) 0.6
+    edge_pin en C0 lower
+    edge_pin vcm1 C2 lower
+    edge_pin ib C3 lower
+
+    route_channels
 }
 
 # INT1_RC
