@@ -35,7 +35,10 @@ layout-draw:
 	grep -h "Magic DRC" build/layout.log
 
 layout: layout-draw
-	$(MAGIC) flow/extract.tcl > build/layout/extract.log 2>&1 || { tail -n 20 build/layout/extract.log; exit 1; }
+	for cell in ota int1_rc int1; do \
+	    EXTRACT_CELL=$$cell $(MAGIC) flow/extract.tcl > build/layout/extract.$$cell.log 2>&1 \
+	        || { tail -n 20 build/layout/extract.$$cell.log; exit 1; }; \
+	done
 	mkdir -p build/layout/lvs
 	netgen -batch source flow/lvs.tcl > build/layout/lvs/netgen.log 2>&1
 	grep -q "Circuits match uniquely" build/layout/lvs/int1.lvs || { tail -n 40 build/layout/lvs/int1.lvs; echo "int1 assembly: netgen LVS mismatch"; exit 1; }

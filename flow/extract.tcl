@@ -1,16 +1,20 @@
-# Flat C-only extractions from the GDS of flow/layout.tcl: int1 for netgen's LVS of the assembly,
-# and ota and int1_rc with their parallel fingers merged, for the long whole-circuit runs.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc flow/extract.tcl
+# C-only extraction of one cell from the GDS of flow/layout.tcl: ota and int1_rc flat with their
+# parallel fingers merged for the long whole-circuit runs, and int1 with both leaves kept as
+# subcells for netgen's LVS of the assembly.
+# EXTRACT_CELL=ota magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc flow/extract.tcl
+# One cell a session: a cell read once keeps its first definition when a later GDS holds it too.
 
 set root [pwd]
 set out $root/build/layout/extract
 file mkdir $out
 cd $out
 
-# Each cell is read flat, so that the mask hints of the top cell (pSD and EXTBlock over the
-# resistors) reach the devices when the GDS layers are read back into Magic's types.
-proc extract_cell {cell merge} {
-    gds flatten 100000000
+# The device cells are read flat into their leaf, so that the leaf's mask hints (pSD and EXTBlock
+# over the resistors) reach the devices when the GDS layers are read back into Magic's types.
+proc extract_cell {cell merge cthresh hierarchy} {
+    foreach generated {sg13_lv_* rppd_* cap_cmim_*} {
+        gds flatglob $generated
+    }
     gds read ../$cell.gds
     load $cell
     select top cell
@@ -19,9 +23,9 @@ proc extract_cell {cell merge} {
     extract do aliases
     extract all
     ext2spice lvs
-    ext2spice hierarchy off
+    ext2spice hierarchy $hierarchy
     ext2spice subcircuit top on
-    ext2spice cthresh 0
+    ext2spice cthresh $cthresh
     ext2spice merge $merge
     ext2spice -o $cell.layout.spice
 }
@@ -62,12 +66,14 @@ proc rename_ports {cell} {
 
 # A batch Magic that meets an error leaves with status 0, so the error is caught here.
 drc off
+set cell $env(EXTRACT_CELL)
 if {[catch {
-    foreach cell {ota int1_rc} {
-        extract_cell $cell aggressive
+    if {$cell eq "int1"} {
+        extract_cell int1 none infinite on
+    } else {
+        extract_cell $cell aggressive 0 off
         rename_ports $cell
     }
-    extract_cell int1 none
 } problem]} {
     puts stderr "extraction failed: $problem"
     exit 1
