@@ -32,3 +32,27 @@ start before the 48 offset runs.
 Against the clean-clone run of commit 9ee804f (86.5 minutes, trtol 1 in the long benches) the
 spec check fell from 4665 s to 2656 s. The converter now evaluates 194 MOSFETs and 47 rppd
 in every time step, against 193 and 38 before, 4 % more devices.
+
+## Cost of the extraction
+
+Magic's extraction gives every finger a device of its own, so its ota has 117 MOSFETs where the
+schematic has 34 instances. `flow/extract.tcl` extracts both leaves again with Magic's parallel
+merge (one device with m = N for the fingers of one transistor), keeps every wiring capacitor,
+and writes the schematic's port order. The sign-off simulates that netlist through the
+`extracted` key of `signoff/tekra.toml`. It holds 35 MOSFETs and 19 rppd in ota (2 rppd and
+3 MOSFETs of them merged dummies) and 6 MOSFETs, 31 rppd and 8 MIM units in int1_rc.
+
+A 20 us control run at fast and 0.9 full scale was timed three ways before the layout went into
+the sign-off. Each line is one batch of runs started together, and the time is the ngspice time
+that the bench prints (`control_wall_s`, one thread), which leaves out the extraction that
+`signoff sim` makes first.
+
+| Batch | Schematic | Merged extraction | Magic's extraction |
+|---|---|---|---|
+| 1 (three runs at once) | 68.2 s | 72.5 s (+6 %) | 99.2 s (+45 %) |
+| 2 (three runs at once) | 91.4 s | 92.4 s (+1 %) | 116.9 s (+28 %) |
+
+The state peaks moved by less than 7 mV between the three. Magic's own netlist grows the run by
+more than the 10 % allowed to it, and the merged one does not, so the sign-off uses the merged
+one. The ota and int1_rc configurations, whose one row is a short AC run, simulate Magic's own
+extraction.
