@@ -11,4 +11,4 @@ int1_rc is exactly symmetric between its two halves. netgen breaks such symmetri
 ## Fix
 
 - Each cell is extracted in a Magic session of its own (`EXTRACT_CELL`), with the generated device cells read flat into their leaf.
-- The assembly's LVS keeps ota and int1_rc as black boxes on both sides (`flow/lvs.tcl`, netgen's `-blackbox`), so only the straps and the outer ports are compared. The leaves themselves are matched by the sign-off's LVS in `signoff/ota.toml` and `signoff/int1_rc.toml`, each of which lists both cells. Crossing x1p and x1n at the gap, or dropping a strap, fails this comparison.
+- The assembly's LVS keeps ota and int1_rc as black boxes on both sides (`flow/lvs.tcl`, netgen's `-blackbox`), so only the straps and the outer ports are compared. The leaves themselves are matched by the sign-off's LVS in `signoff/ota.toml` and `signoff/int1_rc.toml`, each of which lists both cells. The extracted assembly with x1p and x1n exchanged at the ota's outputs (an edit of the netlist, not a drawn crossing) fails this comparison.
