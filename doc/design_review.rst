@@ -127,7 +127,8 @@ Second reading
        every DRC, LVS and extraction.
      - medium
      - A drawn int1 cell places and routes both, and whole-circuit runs use its extraction.
-     - Layout not built yet
+     - Rows 43 and 45: ``make layout`` (Magic's DRC of int1, netgen LVS of its straps), and
+       the extraction of both leaves in every whole-circuit run
    * - 14
      - NMOS-only reset switches in int1_rc barely conduct at the slow corner, so x1 saturates
        during reset and recovers too slowly at full scale.
@@ -380,3 +381,88 @@ would have caught it.
        Every figure moved by less than a tenth of its margin and ready did not move, so the
        sign-off keeps trtol at 7 in those decks (``set xtrtol=7``).
      - ``doc/tolerance-study.md``, ``make trtol``
+
+Fifth reading
+-------------
+
+The plan for drawing the first integrator was read against the kit notes and the sign-off's
+help before the first line of the layout script, and the drawing brought its own failures. Each
+row names the check that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The sign-off checks listed leaves only, so the wiring between ota and int1_rc would get
+       no DRC, LVS or extraction, and x1p and x1n crossed at the assembly would pass every row.
+     - high
+     - int1_rc carries the wiring to the gap, where short metal3 straps meet the OTA's pins.
+       ``make layout``, which CI runs, extracts the assembly with both leaves as subcells and
+       compares its straps and ports with int1 in netgen, the leaves as black boxes.
+     - ``make layout`` (``flow/lvs.tcl``)
+   * - 44
+     - A moved C1 unit cannot be a planted layout fault: LVS merges the units and no row sees
+       the placement.
+     - medium
+     - The planted layout fault crosses the two Rdac chains at one unit pair, so that dp
+       reaches vgp and the first DAC feeds back with the wrong sign. Magic's DRC stays clean.
+     - Fault ``crossed_rdac_chains`` of ``signoff/int1_rc.toml``, caught by ``lvs``
+   * - 45
+     - On IHP the sign-off runs only the kit's KLayout deck, so Magic's DRC would never run.
+     - medium
+     - ``make layout`` runs Magic's full DRC on flat copies of ota, int1_rc and int1 and fails
+       on any error. Magic checks each subcell alone, where the generators' own small pads
+       break the area rules, so the copy is flat.
+     - ``make layout`` (``build/layout/*.drc``)
+   * - 46
+     - Once int1_rc has a layout key every bench simulates its extraction, so the planted
+       circuit fault that patched only ``circuits/int1_rc.spice`` would no longer move sndr.
+     - high
+     - The fault patches the schematic and the layout script alike and draws the layout again
+       (``build = "make layout"``). A sink of daci at half width was tried first and moved
+       sndr by 4 dB only, because the fit follows the smaller kappa2.
+     - Fault ``double_rdac_units`` of ``signoff/tekra.toml``, caught by ``sndr``
+   * - 47
+     - Magic extracts every finger as its own device, so ota grows from 34 transistors to 117
+       and every long run slows with the count.
+     - high
+     - The long runs simulate an extraction with the parallel fingers merged
+       (``flow/extract.tcl``), which keeps every wiring capacitor. A 20 us control run at fast
+       took 1 to 6 % longer than the schematic on it, and 28 to 45 % longer on Magic's own.
+     - ``doc/cpu-time.md``, the CPU table of each closing note
+   * - 48
+     - Magic's MIM.e check flags any TopMetal1 that leaves a MIM top plate, even one of the
+       same net, and abutted Miller units broke TM1.b.
+     - medium
+     - Top plates are joined on TopMetal2 through TopVia2, and the units stand 1 um apart.
+     - Magic's DRC in ``make layout``, ``drc`` of both analog configurations
+   * - 49
+     - The geometry reader of the layout script assumed 0.005 um units, but Magic leaves out
+       ``magscale 1 2`` when every coordinate of a cell is even, so a 14 um MIM was read at
+       half its size.
+     - medium
+     - The reader takes the scale from the file.
+     - ``lvs`` of ``signoff/ota.toml``
+   * - 50
+     - The virtual grounds carry far more than their 8 fF estimate once drawn: the OTA's inputs
+       about 107 fF each (the 12-finger pair and its wiring) and int1_rc's vgp and vgn about
+       65 fF each, of which 21 fF is between the two. The loop's phase margin falls with it.
+     - medium
+     - The estimates of the wrapper and the block benches keep only the straps (1 fF each), and
+       the stability rows are judged on the extraction.
+     - ``ota_loop_pm`` of ``signoff/ota.toml`` and ``int1_loop_pm`` of
+       ``signoff/int1_rc.toml`` on Magic's extraction, and both OTA rows of
+       ``signoff/tekra.toml`` on the merged one
+   * - 51
+     - netgen could not match the flat assembly, nor int1_rc alone, because it broke the exact
+       symmetry of the two halves by property value before it used the pin names.
+     - low
+     - The assembly's LVS keeps the leaves as black boxes, and the leaves are matched by the
+       sign-off's own LVS.
+     - ``make layout``, ``lvs`` of both analog configurations
