@@ -13,7 +13,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", help="GDS of the assembly")
     parser.add_argument("png", help="picture to write")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=360)
     args = parser.parse_args()
 
     if not Path(args.gds).is_file():
@@ -22,10 +22,11 @@ def main():
     view.load_layout(args.gds, True)
     view.load_layer_props(str(LAYERS))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = max(200, round(args.width * box.height() / box.width()))
-    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, view.box(), True)
+    view.save_image_with_options(args.png, args.width, height, 0, 2, 0, box, False)
     print(f"wrote {args.png} ({args.width} x {height}) from {args.gds}")
 
 
