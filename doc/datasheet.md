@@ -92,8 +92,8 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 | View | Files | State |
 |---|---|---|
 | Schematic | circuits/*.spice, one subcircuit a block, wrappers int1 and tekra | simulated at every corner |
-| Layout script | none | not drawn yet: the first integrator's Magic script is still open |
-| Extracted netlist | none | no layout yet, so every figure below is from the schematic or the model |
+| Layout script | flow/layout.tcl (ota, int1_rc and the int1 assembly from the kit's Magic generators), flow/extract.tcl, flow/lvs.tcl | `make layout`: GDS, Magic's DRC of each cell, netgen LVS of the assembly |
+| Extracted netlist | build/layout/ota.spice, build/layout/int1_rc.spice (C only, parallel fingers merged), and the sign-off's own extraction of both | every whole-circuit run and every block bench of `signoff/tekra.toml` simulates the first integrator from its merged extraction; the other blocks are schematic |
 | Model | model/tekra.sv (chain), model/tekra_run.sv (long runs); parameters from benches/blocks.tcl | Verilator for long runs, Icarus for the sequencer bench |
 | RTL | rtl/sequencer.sv | synthesised by Yosys for the transistor netlist and by the stock OpenROAD flow |
 | Flow | flow/sequencer_flow.tcl, flow/sequencer.mk, flow/sequencer.sdc | routed and timed at slow and fast |
@@ -155,15 +155,29 @@ KLayout deck, which hold only for the whole chip after its fill and are listed a
 
 ## Curves
 
-The plots are written by `make plots` (doc/plots/plot.py) from one sndr run at the corner named
-in each title, and carry that in their PNG description. They show the model. The int1 layout
-plot is missing because the layout is not drawn.
+The first three plots are written by `make plots` (doc/plots/plot.py) from one sndr run and one
+wakeup run at the corner named in each title, and carry that in their PNG description. The
+spectrum and the states show the model, and the wake-up shows the model above the transistors.
+The last two are written by `make plots-layout`.
 
 ![Spectrum of the model's estimate](plots/sndr-spectrum.png)
 
 ![States over a 0.9 full-scale DC run](plots/states.png)
 
 ![Wake-up sequence](plots/wakeup.png)
+
+The OTA's loop gain inside int1 at fast, the corner of the smallest margin, on the schematic and
+on Magic's extraction of both leaves (`signoff sim signoff/ota.toml ota_loop --corner fast`, with
+and without `--schematic`). The extraction lowers the unity-gain frequency from 9.91 to 9.02 MHz
+and the margin from 64.1 to 60.4 degrees.
+
+![OTA loop gain, schematic and extraction](plots/ota-loop.png)
+
+The drawn int1 (build/layout/int1.gds, doc/plots/layout.py), 350.6 by 1194.4 um. The ota is on
+the left and int1_rc on the right, joined at the gap near the top. The tall strips are the
+1.05 MOhm units of the OTA's common-mode averaging and of the T-network.
+
+![Layout of int1](plots/int1-layout.png)
 
 ## SNDR estimate
 
