@@ -116,6 +116,23 @@ fast).
 
 The design values are targets. The fitted values at tt are given under the results.
 
+## Layout
+
+The first integrator is drawn by `flow/layout.tcl` in Magic from the kit's device generators, as
+two leaf cells and an assembly. GDS is built by `make layout` and never committed.
+
+| Cell | Size (um) | Contents | Wiring capacitance (Magic, C only) |
+|---|---|---|---|
+| ota | 219.2 by 1194.4 | bias row of 38 single 2u/4u fingers in common centroid, input pair as twelve 2-finger cells ABBA, loads and CMFB devices in mirrored groups, 20 kOhm units in one symmetric row, Miller caps as two 23.97 um units a side, dummies at every row end | 2261 fF |
+| int1_rc | 127.4 by 1117.1 | Rin and Rdac units interleaved in one row with grounded strips between the groups, T-network units interleaved p/n, C1 as ABBA over BAAB, reset gates; vss tracks on both sides of the virtual grounds | 2526 fF |
+| int1 | 350.6 by 1194.4 | both leaves, joined by metal3 straps across a 4 um gap | |
+
+`make layout` draws the three cells, runs Magic's full DRC on a flat copy of each, extracts the
+leaves with their parallel fingers merged for the long runs, and compares the assembly's straps
+and ports with `circuits/int1.spice` in netgen, the leaves as black boxes. The sign-off's
+`signoff/ota.toml` and `signoff/int1_rc.toml` run the kit's KLayout DRC and LVS on both leaves
+and judge the loop's phase margin on Magic's own extraction.
+
 ## Using it
 
 Two commands cover normal use. The first converts a DC input of 0.45 full scale with the whole
@@ -130,6 +147,9 @@ make check
 `make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
 signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 60.5
 minutes on 8 cores (`doc/cpu-time.md`).
+
+`make layout` builds the layout of the first integrator (see Layout), and `make plots-layout`
+redraws the OTA's loop on the schematic and the extraction and the picture of int1.
 
 `make sequencer-tb` runs the sequencer's self-checking Icarus bench around the model, and
 `make flow` takes the sequencer through the stock OpenROAD flow and prints its violations and
