@@ -144,8 +144,8 @@ make dc
 make check
 ```
 
-`make check` runs the unit tests of the numerics (`pytest`) and then `signoff run
-signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 60.5
+`make check` runs the unit tests of the numerics (`pytest`), `make layout`, and then `signoff run`
+on `signoff/ota.toml`, `signoff/int1_rc.toml` and `signoff/tekra.toml`. A whole sign-off simulates the converter at three corners and took 60.5
 minutes on 8 cores (`doc/cpu-time.md`).
 
 `make layout` builds the layout of the first integrator (see Layout), and `make plots-layout`
