@@ -30,7 +30,10 @@ proc extract_cell {cell merge cthresh hierarchy} {
     ext2spice -o $cell.layout.spice
 }
 
-# The merged netlists get the schematic's name and port order, which Magic does not keep.
+# The merged netlists get the schematic's name and port order, which Magic does not keep. Their
+# transistors take the kit's pre_layout=0, which drops the overlap capacitance and gate length
+# offsets that the model adds to a schematic device, because the extraction has its own. With the
+# schematic's default the wakeup bench's operating point at slow did not converge.
 proc schematic_ports {cell} {
     set handle [open $::root/circuits/$cell.spice]
     set text [read $handle]
@@ -57,6 +60,8 @@ proc rename_ports {cell} {
             set found 1
         } elseif {[regexp {^\.ends} $line]} {
             set line ".ends $cell"
+        } elseif {[regexp {^X.* sg13_lv_[np]mos } $line]} {
+            append line " pre_layout=0"
         }
         puts $handle $line
     }
