@@ -10,4 +10,4 @@ The kit's MOS subcircuits take `pre_layout`, 1 by default. At 1 the model adds t
 
 ## Fix
 
-`flow/extract.tcl` appends `pre_layout=0` to every transistor of the merged netlists. The sweep at slow then converged at the first attempt (the same deck run by hand with the leaves changed and nothing else).
+`flow/extract.tcl` appends `pre_layout=0` to every transistor of the merged netlists. The DC sweep of the failed run, rerun by hand with `pre_layout=0` added to the transistors of the two leaves and nothing else changed, converged without gmin or source stepping failing.
