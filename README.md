@@ -37,10 +37,11 @@ dx2/dt =  beta2 x1 - rho2 x2               + beta2 kappa2 s2
 The datasheet (`doc/datasheet.md`) gives every row with its figure at each corner, its source
 and the run that made it, and the main curves.
 
-Every figure below comes from the schematic (hand-written transistor netlists with junction
-areas and estimated wire loads, no layout yet), simulated in ngspice 45 by the named bench of
-`signoff/tekra.toml`, in the clean-clone run of `.ci/run` of commit 96856d7 on 2026-12-21
-(SIGNOFF PASS, 60.5 minutes on 8 cores). `signoff/pending` says why each open item is open. The
+Every figure below comes from the hand-written transistor netlists (junction areas and
+estimated wire loads) of every block but the first integrator, whose ota and int1_rc are
+simulated from their C-only extraction with the parallel fingers merged (see Layout). All were
+simulated in ngspice 45 by the named bench of `signoff/tekra.toml`, in the clean-clone run of
+`.ci/run` of commit @CICOMMIT@ on 2026-12-21 (@CIVERDICT@, @CIMIN@ minutes on 8 cores). `signoff/pending` says why each open item is open. The
 long benches run the sequencer's RTL in d_cosim behind the kit's output buffers, and wakeup,
 converting and powerdown run its gate-level netlist.
 
@@ -54,8 +55,8 @@ converting and powerdown run its gate-level netlist.
 | Enable to ready with the cosimulated sequencer (project row) | 3.75 to 4.0 us | 3.977 us | 3.977 us | 3.977 us | control | met |
 | DC recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.037, 0.057, 0.002, 0.053, 0.046 % | | | dc | met |
 | Conversion at 0.5 FS | at most 0.3 % FS | 0.026 % | 0.036 % | 0.032 % | halfscale | met |
-| OTA loop phase margin | at least 55 deg | 71.1 | 79.2 | 63.9 | ota_loop | met on the schematic |
-| OTA CM loop phase margin | at least 50 deg | 69.6 | 71.8 | 67.4 | ota_cm | met on the schematic |
+| OTA loop phase margin | at least 55 deg | 71.1 | 79.2 | 63.9 | ota_loop | met on the extraction |
+| OTA CM loop phase margin | at least 50 deg | 69.6 | 71.8 | 67.4 | ota_cm | met on the extraction |
 | Gm-C CM loop phase margin | at least 50 deg | 58.0 | 64.0 | 52.5 | gmc_cm | met |
 | Enable to ready, three cases (en after a rising edge, restart after 1.9 us of sleep, en with clk high) | at most 5 us | 3.874, 3.975, 3.765 us | 3.875, 3.976, 3.766 us | 3.874, 3.975, 3.765 us | wakeup | met |
 | Early ready, every case | at most 0 ns | 0 | 0 | 0 | wakeup | met |
@@ -77,13 +78,16 @@ converting and powerdown run its gate-level netlist.
 | Sequencer setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 73.83 ns | | | sequencer_flow | met |
 | Sequencer hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.124 ns | | | sequencer_flow | met |
 
-The OTA rows ask for the extracted layout, which is not drawn yet. The SNDR and model
+The OTA rows are judged here on the merged extraction. On Magic's own extraction of both leaves
+(`signoff/ota.toml` and `signoff/int1_rc.toml`) the loop's margin is 66.9, 74.3 and 60.4 degrees
+at tt, slow and fast, against 71.3, 79.5 and 64.1 on the schematic. The SNDR and model
 agreement rows come from the model, with parameters from block runs of the schematic at each
 corner. The AC fit at tt (bench sndr) gave beta1 T 0.340, beta2 T 0.360, kappa1 -0.4037 V,
 kappa2 -0.4145 V and alpha -2.06e-3, with a misfit of 2.6 %, for the monitor's 2 kOhm source.
 The three planted faults were caught: unreset_synchronizer by sequencer_bench (120 failures),
-double_rdac_units by sndr (24.6 dB at slow) and swapped_dac_decision by wakeup_valid (1324 ns at
-fast).
+double_rdac_units (planted in the schematic and the layout script of int1_rc) by sndr
+(@DRU@) and swapped_dac_decision by wakeup_valid (@SDD@). The planted layout fault
+crossed_rdac_chains is caught by the LVS of `signoff/int1_rc.toml`.
 
 ## Signal interface
 

@@ -56,3 +56,23 @@ The state peaks moved by less than 7 mV between the three. Magic's own netlist g
 more than the 10 % allowed to it, and the merged one does not, so the sign-off uses the merged
 one. The ota and int1_rc configurations, whose one row is a short AC run, simulate Magic's own
 extraction.
+
+The long runs of a whole sign-off grew by more than the short runs foretold. In the clean-clone
+`.ci/run` of 63af08b, the first with the layout keys (merged extraction, still at the
+schematic's pre_layout of 1), eight runs shared the 8 cores as before:
+
+| Bench | Runs | Wall time per run (s) | Sum (s) | Sum on the schematic, 96856d7 (s) |
+|---|---|---|---|---|
+| control | 12 | 837 to 1026 | 10909 | 8917 |
+| dc | 5 | 998 to 1105 | 5295 | 4233 |
+| halfscale | 3 | 1147 to 1241 | 3553 | 2575 |
+| wakeup | 3 | 384 to 733 | 1509 | 1043 |
+| offset | 48 | 17 to 32 | 1066 | 839 |
+| sndr | 3 | 252 to 290 | 795 | 615 |
+| converting | 1 | 406 | 406 | 346 |
+| powerdown | 1 | 202 | 202 | 190 |
+
+The spec check took 3470 s against 2656 s, the faults 910 s, and the whole run 4956 s (82.6
+minutes). The schematic blocks (offset, sndr's block runs) grew too, so part of the growth is
+the machine and not the extraction. The slow wakeup run stopped in that run (doc/failures/
+layout-pre-layout.md), and its 733 s are the two cases that ran.

@@ -102,24 +102,26 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 ## Specification rows
 
 Source: schematic means the hand-written transistor netlists with junction areas and estimated
-wire loads. Every figure comes from the clean-clone `.ci/run` of commit 96856d7 on 2026-12-21
-(60.5 minutes on 8 cores, SIGNOFF PASS).
+wire loads, and int1 extracted means that ota and int1_rc come from their C-only extraction
+with the parallel fingers merged while the other blocks stay schematic. Every figure comes from
+the clean-clone `.ci/run` of commit @CICOMMIT@ on 2026-12-21 (@CIMIN@ minutes on 8 cores,
+@CIVERDICT@).
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| supply_current | at most 250 uA | 121.5 uA | | | schematic | converting |
-| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.223, 0.215 V | 0.176, 0.169 V | 0.288, 0.269 V | schematic | control |
-| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.218, 0.211 V | 0.173, 0.168 V | 0.274, 0.241 V | schematic | control |
-| effective_control_mismatch, 4 samples | at most 0.4 V | 0.197 to 0.234 V | | | schematic | control |
-| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.037, 0.057, 0.002, 0.053, 0.046 % | | | schematic | dc |
-| conversion, 0.5 FS | at most 0.3 % FS | 0.026 % | 0.036 % | 0.032 % | schematic | halfscale |
-| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.013 % | 0.060 % | 0.016 % | model against schematic | halfscale |
-| ota_loop_pm | at least 55 deg | 71.1 | 79.2 | 63.9 | schematic (extracted asked, not drawn) | ota_loop |
-| ota_cm_pm | at least 50 deg | 69.6 | 71.8 | 67.4 | schematic (extracted asked, not drawn) | ota_cm |
+| supply_current | at most 250 uA | 121.5 uA | | | schematic, int1 extracted | converting |
+| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.223, 0.215 V | 0.176, 0.169 V | 0.288, 0.269 V | schematic, int1 extracted | control |
+| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.218, 0.211 V | 0.173, 0.168 V | 0.274, 0.241 V | schematic, int1 extracted | control |
+| effective_control_mismatch, 4 samples | at most 0.4 V | 0.197 to 0.234 V | | | schematic, int1 extracted | control |
+| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.037, 0.057, 0.002, 0.053, 0.046 % | | | schematic, int1 extracted | dc |
+| conversion, 0.5 FS | at most 0.3 % FS | 0.026 % | 0.036 % | 0.032 % | schematic, int1 extracted | halfscale |
+| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.013 % | 0.060 % | 0.016 % | model against schematic, int1 extracted | halfscale |
+| ota_loop_pm | at least 55 deg | 71.1 | 79.2 | 63.9 | int1 extracted | ota_loop |
+| ota_cm_pm | at least 50 deg | 69.6 | 71.8 | 67.4 | int1 extracted | ota_cm |
 | gmc_cm_pm | at least 50 deg | 58.0 | 64.0 | 52.5 | schematic | gmc_cm |
-| wakeup_time, three cases | at most 5 us | 3.874, 3.975, 3.765 us | 3.875, 3.976, 3.766 us | 3.874, 3.975, 3.765 us | schematic | wakeup |
-| wakeup_valid (early ready), every case | at most 0 ns | 0 | 0 | 0 | schematic | wakeup |
-| powerdown_current, cold and after a burst | at most 1 uA | | | 0.756, 0.749 uA | schematic | powerdown |
+| wakeup_time, three cases | at most 5 us | 3.874, 3.975, 3.765 us | 3.875, 3.976, 3.766 us | 3.874, 3.975, 3.765 us | schematic, int1 extracted | wakeup |
+| wakeup_valid (early ready), every case | at most 0 ns | 0 | 0 | 0 | schematic, int1 extracted | wakeup |
+| powerdown_current, cold and after a burst | at most 1 uA | | | 0.756, 0.749 uA | schematic, int1 extracted | powerdown |
 | sndr | at least 62 dB | 76.02 dB | 74.80 dB | 77.26 dB | model | sndr |
 | sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | sequencer |
 | sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | sequencer |
