@@ -77,10 +77,10 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 | kappa1 | -0.444 V | -0.404 V | -0.363 V | AC fit, schematic |
 | kappa2 | -0.431 V | -0.415 V | -0.385 V | AC fit, schematic |
 | alpha | -2.064e-3 | -2.059e-3 | -2.056e-3 | AC fit, schematic |
-| Supply current, converting | | 121.5 uA | | schematic, tt only |
-| Power-down current, cold and after a burst | | | 0.756 uA, 0.749 uA (fast) | schematic |
-| Enable to ready, over the three wake-up cases | 3.765 us | 3.874 to 3.975 us | 3.976 us | schematic |
-| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.80 dB | 76.02 dB | 77.26 dB | model |
+| Supply current, converting | | 121.6 uA | | schematic, int1 extracted, tt only |
+| Power-down current, cold and after a burst | | | 0.755 uA, 0.744 uA (fast) | schematic, int1 extracted |
+| Enable to ready, over the three wake-up cases | 3.765 us | 3.874 to 3.975 us | 3.976 us | schematic, int1 extracted |
+| SNDR, -3 dBFS 3 kHz, 3 sigma offsets | 74.99 dB | 76.51 dB | 76.83 dB | model |
 | Input-referred noise of int1 at 85 C, -3 dBFS over noise in 20 kHz | 78.2 dB | 78.6 dB | 79.0 dB | .noise estimate, schematic |
 | Comparator offset, 3 sigma about the mean | 21.7 mV | 25.4 mV | 25.4 mV | schematic, 16 samples a corner |
 | x1 common mode from vcm1 over plus and minus 0.3 V of x1 | 0.29 mV | 1.60 mV | 2.06 mV | schematic |
@@ -104,25 +104,25 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 Source: schematic means the hand-written transistor netlists with junction areas and estimated
 wire loads, and int1 extracted means that ota and int1_rc come from their C-only extraction
 with the parallel fingers merged while the other blocks stay schematic. Every figure comes from
-the clean-clone `.ci/run` of commit @CICOMMIT@ on 2026-12-21 (@CIMIN@ minutes on 8 cores,
-@CIVERDICT@).
+the clean-clone `.ci/run` of commit 0556853 on 2026-12-21 (about 83 minutes on 8 cores,
+spec check 27 of 27 passed in 3370 s; the fault check was still running when this was written).
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| supply_current | at most 250 uA | 121.5 uA | | | schematic, int1 extracted | converting |
-| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.223, 0.215 V | 0.176, 0.169 V | 0.288, 0.269 V | schematic, int1 extracted | control |
-| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.218, 0.211 V | 0.173, 0.168 V | 0.274, 0.241 V | schematic, int1 extracted | control |
-| effective_control_mismatch, 4 samples | at most 0.4 V | 0.197 to 0.234 V | | | schematic, int1 extracted | control |
-| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.037, 0.057, 0.002, 0.053, 0.046 % | | | schematic, int1 extracted | dc |
-| conversion, 0.5 FS | at most 0.3 % FS | 0.026 % | 0.036 % | 0.032 % | schematic, int1 extracted | halfscale |
-| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.013 % | 0.060 % | 0.016 % | model against schematic, int1 extracted | halfscale |
-| ota_loop_pm | at least 55 deg | 71.1 | 79.2 | 63.9 | int1 extracted | ota_loop |
-| ota_cm_pm | at least 50 deg | 69.6 | 71.8 | 67.4 | int1 extracted | ota_cm |
+| supply_current | at most 250 uA | 121.6 uA | | | schematic, int1 extracted | converting |
+| effective_control, 0.9 FS DC (x1, x2) | at most 0.4 V | 0.221, 0.205 V | 0.174, 0.171 V | 0.285, 0.263 V | schematic, int1 extracted | control |
+| effective_control, 0.9 FS 20 kHz (x1, x2) | at most 0.4 V | 0.214, 0.190 V | 0.173, 0.159 V | 0.267, 0.252 V | schematic, int1 extracted | control |
+| effective_control_mismatch, 4 samples | at most 0.4 V | 0.201 to 0.244 V | | | schematic, int1 extracted | control |
+| dc_recovery at -0.9, -0.45, 0, 0.45, 0.9 FS | at most 0.3 % FS | 0.058, 0.057, 0.005, 0.059, 0.048 % | | | schematic, int1 extracted | dc |
+| conversion, 0.5 FS | at most 0.3 % FS | 0.023 % | 0.032 % | 0.026 % | schematic, int1 extracted | halfscale |
+| model_agreement, 0.5 FS over 600 periods | at most 0.3 % FS | 0.007 % | 0.037 % | 0.012 % | model against schematic, int1 extracted | halfscale |
+| ota_loop_pm | at least 55 deg | 66.9 | 74.3 | 60.4 | int1 extracted | ota_loop |
+| ota_cm_pm | at least 50 deg | 66.7 | 69.3 | 64.0 | int1 extracted | ota_cm |
 | gmc_cm_pm | at least 50 deg | 58.0 | 64.0 | 52.5 | schematic | gmc_cm |
 | wakeup_time, three cases | at most 5 us | 3.874, 3.975, 3.765 us | 3.875, 3.976, 3.766 us | 3.874, 3.975, 3.765 us | schematic, int1 extracted | wakeup |
 | wakeup_valid (early ready), every case | at most 0 ns | 0 | 0 | 0 | schematic, int1 extracted | wakeup |
-| powerdown_current, cold and after a burst | at most 1 uA | | | 0.756, 0.749 uA | schematic, int1 extracted | powerdown |
-| sndr | at least 62 dB | 76.02 dB | 74.80 dB | 77.26 dB | model | sndr |
+| powerdown_current, cold and after a burst | at most 1 uA | | | 0.755, 0.744 uA | schematic, int1 extracted | powerdown |
+| sndr | at least 62 dB | 76.51 dB | 74.99 dB | 76.83 dB | model | sndr |
 | sequencer_bench (failures) | at most 0 | 0 | | | RTL in the model, Icarus | sequencer |
 | sequencer_reset (unknown outputs) | at most 0 | 0 | | | RTL in the model, Icarus | sequencer |
 | sequencer_routed (violations) | at most 0 | 0 | | | routed layout of the sequencer | sequencer_flow |
@@ -152,7 +152,7 @@ KLayout deck, which hold only for the whole chip after its fill and are listed a
 
 | Row | Goal | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| sndr_stretch | at least 72 dB | 76.02 dB | 74.80 dB | 77.26 dB | model |
+| sndr_stretch | at least 72 dB | 76.51 dB | 74.99 dB | 76.83 dB | model |
 | wakeup_time_stretch | at most 2 us | 3.765 to 3.975 us | 3.766 to 3.976 us | 3.765 to 3.975 us | schematic, missed |
 
 ## Curves
