@@ -76,3 +76,8 @@ The spec check took 3470 s against 2656 s, the faults 910 s, and the whole run 4
 minutes). The schematic blocks (offset, sndr's block runs) grew too, so part of the growth is
 the machine and not the extraction. The slow wakeup run stopped in that run (doc/failures/
 layout-pre-layout.md), and its 733 s are the two cases that ran.
+
+In the clean-clone run of 0556853 (pre_layout=0 in the merged netlists) the spec check took
+3370 s: control 12 runs of 800 to 952 s, dc 5 runs of 1008 to 1200 s, halfscale 3 runs of 1130
+to 1226 s, wakeup 3 runs of 425 to 435 s, offset 48 runs of 17 to 26 s and sndr 3 runs of 251
+to 276 s.
