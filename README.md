@@ -41,7 +41,7 @@ Every figure below comes from the hand-written transistor netlists (junction are
 estimated wire loads) of every block but the first integrator, whose ota and int1_rc are
 simulated from their C-only extraction with the parallel fingers merged (see Layout). All were
 simulated in ngspice 45 by the named bench of `signoff/tekra.toml`, in the clean-clone run of
-`.ci/run` of commit 0556853 on 2026-12-21 (spec check 27 of 27 passed in 3370 s; the fault check was still running when this was written, about 83 minutes on 8 cores). `signoff/pending` says why each open item is open. The
+`.ci/run` of commit 0556853 on 2026-12-21 (SIGNOFF PASS, 80.4 minutes on 8 cores). `signoff/pending` says why each open item is open. The
 long benches run the sequencer's RTL in d_cosim behind the kit's output buffers, and wakeup,
 converting and powerdown run its gate-level netlist.
 

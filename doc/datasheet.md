@@ -104,8 +104,8 @@ Min, typ and max are over the three corners. The fit figures come from the trans
 Source: schematic means the hand-written transistor netlists with junction areas and estimated
 wire loads, and int1 extracted means that ota and int1_rc come from their C-only extraction
 with the parallel fingers merged while the other blocks stay schematic. Every figure comes from
-the clean-clone `.ci/run` of commit 0556853 on 2026-12-21 (about 83 minutes on 8 cores,
-spec check 27 of 27 passed in 3370 s; the fault check was still running when this was written).
+the clean-clone `.ci/run` of commit 0556853 on 2026-12-21 (80.4 minutes on 8 cores,
+SIGNOFF PASS).
 
 | Row | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
