@@ -466,3 +466,22 @@ row names the check that covers it.
      - The assembly's LVS keeps the leaves as black boxes, and the leaves are matched by the
        sign-off's own LVS.
      - ``make layout``, ``lvs`` of both analog configurations
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The documents said neither that the fit holds only at its own supply nor that en must be
+       low while vdd rises.
+     - low
+     - The README and the datasheet now say both.
+     - No row; documents only

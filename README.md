@@ -6,7 +6,10 @@ transceiver in a 20 kHz band, sleeps between bursts, and converts again within 5
 Two integrators form a Leapfrog chain, and each is held inside its bound by its own clocked
 comparator and 1-bit DAC. The integrators are allowed to drift over PVT. At each corner an AC
 least-squares fit of the analog system's A, B and Gamma sets the coefficients of the digital
-estimator, which turns the two control bit streams back into samples.
+estimator, which turns the two control bit streams back into samples. The first DAC's
+reference is vdd, so kappa1, and with it the scale of the estimate, follows the supply. The fit
+must be made at the supply in use, because a fit made at another supply scales the estimate by
+the ratio of that supply to the one in use.
 
 ```
              iref    en    clk
@@ -99,7 +102,7 @@ crossed_rdac_chains is caught by the LVS of `signoff/int1_rc.toml`.
 | vcm | output | vdd/2, vss in power-down | common mode for the monitor amplifier's output, draws no DC current |
 | iref | input | 5 uA into the pin | reference current, sourced from vdd; pulled to vdd in power-down |
 | clk | input | 4 MHz, CMOS | conversion clock |
-| en | input | CMOS, active high | enable; low powers the whole IP down |
+| en | input | CMOS, active high | enable; low powers the whole IP down; hold low until vdd is within its range, because only en low resets the sequencer |
 | s1, s2 | output | CMOS | control bit streams of the first and second integrator, one decision a period |
 | ready | output | CMOS | high once both states are inside their bound after enable |
 

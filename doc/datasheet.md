@@ -18,8 +18,10 @@ temperature.
 The digital estimator undoes that drift. At each corner an AC least-squares fit of the analog
 system gives A, B and Gamma, and the FIR form of the control-bounded Wiener filter built from
 them (60 kHz corner, 128 taps each side, unity DC gain through the fitted model) turns s1 and s2
-back into input samples. The fit, the estimator and the SNDR measurement are the Python package
-`tekra/`.
+back into input samples. The first DAC's reference is vdd, so kappa1, and with it the scale of
+the estimate, follows the supply. The fit must be made at the supply in use, because a fit made
+at another supply scales the estimate by the ratio of that supply to the one in use. The fit,
+the estimator and the SNDR measurement are the Python package `tekra/`.
 
 With en low every block is powered down and the clock is gated off. Both states are pulled
 low within about 1 us of en falling, so the followers and the T-network carry no current in
@@ -39,7 +41,7 @@ their bound. That is 15 cycles, 3.75 us, plus up to one period of phase.
 | vcm | output | vdd/2, vss in power-down | common mode for the monitor amplifier's output |
 | iref | input | 5 uA into the pin | reference current, sourced from vdd; pulled to vdd in power-down |
 | clk | input | 4 MHz, CMOS | conversion clock |
-| en | input | CMOS, active high | enable, asynchronous to clk |
+| en | input | CMOS, active high | enable, asynchronous to clk; hold low until vdd is within its range, because only en low resets the sequencer |
 | s1, s2 | output | CMOS | control decisions of the first and second integrator, one a period, low until comp_en |
 | ready | output | CMOS | high once both states are inside their bound after enable |
 
