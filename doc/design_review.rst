@@ -480,8 +480,8 @@ Documents
      - Fix
      - Covered by
    * - 52
-     - The documents said neither that the fit holds only at its own supply nor that en must be
-       low while vdd rises.
-     - low
-     - The README and the datasheet now say both.
+     - Neither document said that the fit holds only at its own supply, nor that en must be low
+       while vdd rises; a reading could be scaled, or ready rise early.
+     - medium
+     - Both now say so.
      - No row; documents only
